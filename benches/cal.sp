@@ -1,0 +1,89 @@
+Pindra power-up calibration by the logic, then a 20 MHz tone at 0 dB
+.include $ROOT/spice/pindra.spice
+
+* 200 ns supply ramp; the bench current comes from its own supply
+vdd vdd 0 pwl(0 0 10n 0 210n {vdd})
+vbias vb 0 1.8
+ibias vb ibias 100u
+
+* 50 MHz clock, 200 ps edges, evaluation while low
+vclk ck 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
+rclk ck clk 50
+
+* gain pins at 12 dB through power-up, 0 dB once calibrated
+vg1 g1 0 pwl(0 {vdd} 6.4u {vdd} 6.4002u 0)
+vg0 g0 0 pwl(0 {vdd} 6.4u {vdd} 6.4002u 0)
+rg1 g1 gain1 100
+rg0 g0 gain0 100
+
+* source: 50 ohm a side at 0.9 V, quiet through calibration, tone from 7 us
+vcm cm 0 0.9
+vsp sp cm sin(0 0.05 20e6 7u)
+vsn sn cm sin(0 -0.05 20e6 7u)
+rsp sp inp 50
+rsn sn inn 50
+
+xdut inp inn loadp loadn ibias clk gain0 gain1 ready vdd 0 pindra
+
+rl loadp loadn 100
+clp loadp 0 1p
+cln loadn 0 1p
+
+.csparam vsupply={vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save loadp loadn inp inn ready vdd#branch xdut.cal xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5
+
+tran 50p 7.4u 3u
+let vload = v(loadp) - v(loadn)
+let vin = v(inp) - v(inn)
+let half = vsupply / 2
+
+* ready must be up before the gain pins move
+meas tran ready_at_switch find v(ready) at=6.39u
+if ready_at_switch lt half
+  echo "calibration did not finish before 6.4 us"
+  quit 1
+end
+
+* untrimmed offset in the power-up wait: mid code, 0 dB
+meas tran untrimmed avg vload from=3.6u to=4.0u
+let offset_untrimmed_mv = untrimmed * 1000
+echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+
+* trimmed offset and supply power, calibrated, 0 dB, no input
+meas tran trimmed avg vload from=6.6u to=7.0u
+let offset_mv = trimmed * 1000
+echo "offset_mv = $&offset_mv"
+meas tran supply avg i(vdd) from=6.6u to=7.0u
+let power_mw = -supply * vsupply * 1000
+echo "power_mw = $&power_mw"
+
+* final code from the trim nets
+let code = 0
+let weight = 1
+foreach bit t0 t1 t2 t3 t4 t5
+  meas tran level find v(xdut.$bit) at=6.8u
+  if level gt half
+    let code = code + weight
+  end
+  let weight = weight * 2
+end
+let code_margin = code
+if 63 - code lt code_margin
+  let code_margin = 63 - code
+end
+echo "code = $&code"
+echo "code_margin = $&code_margin"
+
+* calibration transient for the datasheet
+wrdata caltran.dat vload v(ready) v(xdut.cal) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
+
+* tone record for the gain: four periods from 7.2 us
+linearize vload vin
+wrdata tone.dat vin vload
+.endc
+.end

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and hand calculation from the
+kit's model files. A second reading of the plan found two more cases (S1 and S2). Each row
+below holds for the plan as it was first written and has been fixed in the design. The last
+column names the bench or row of ``signoff/pindra.toml`` that now exercises it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Gain switches at the summing nodes have no gate drive. At ss, -40 C, 1.62 V and 12 dB the
+       summing node sits at 0.82 V, so an nfet_01v8 has 0.80 V of Vgs against a threshold of
+       0.78 to 0.84 V with body effect. Switches wide enough for the steps would put 0.6 pF on
+       each summing node. The calibration short has the same problem.
+     - high
+     - The Rf string is tapped and its switches sit at the follower-output end, at the 0.55 V
+       output common mode. The short is an nfet_01v8_lvt of 60/0.15.
+     - ``gain_step`` and ``phase_margin`` at every corner
+   * - R2
+     - The resistor tail moves the pair current about 3 to 1 over corners and settings, and the
+       phase margin is worst at the fast corner, where gm is highest.
+     - medium
+     - The tail is chosen for enough current at the slow corner. Loads and the common-mode loop
+       are sized for the fast corner at 12 dB. The phase margin is held at the fast corner.
+     - ``bandwidth`` at slow, ``phase_margin`` at fast, ``cm_phase_margin``
+   * - R3
+     - A second common-mode loop runs through Rf, the pair and the tail resistor. A common-mode
+       bench broken only at the load gates misses it, and a one-sided Middlebrook probe reads the
+       differential loop about 3 dB low.
+     - medium
+     - ``cmloop`` injects in phase at both follower outputs, so both paths are inside. ``loop``
+       injects in antiphase at both gates. Compensation runs from each gain node to ground.
+     - ``cmloop`` and ``loop`` benches
+   * - R4
+     - An NMOS-input error amplifier has no headroom at 0.55 V inputs, and cannot start when the
+       sensed common mode begins at 0 V.
+     - medium
+     - The error pair is PMOS (pfet_01v8_lvt) with its own tail mirrored from vbn.
+     - ``startup`` at every corner, ``cmloop`` at slow
+   * - R5
+     - The trimmed-offset budget missed the resistor ratio term at 1.62 V, the contact-head
+       mismatch and the truncation of a keep-or-clear SAR, and came to 3.0 mV.
+     - medium
+     - Rin and every Rf segment are 10 um wide or more with 300 um2 of body. A unit of the DAC
+       is steered onto xn during the search, so the code rounds. The comparator pair is large.
+     - ``offset_trimmed`` and ``trim_code_margin`` (8 samples, -40 and 85 C)
+   * - R6
+     - A trim found at one gain setting is wrong at another, because the trim is a fixed
+       current and gm follows the summing-node voltage. Powering up at 12 dB and then using
+       0 dB leaves about 2.6 mV at the load at 3 sigma.
+     - high
+     - The logic selects the 0 dB tap during calibration whatever the gain pins say, and applies
+       the pins only afterwards.
+     - ``cal`` powers up at 12 dB and switches to 0 dB before measuring
+   * - R7
+     - Nothing ties calibration to the supply being up. With a 10 us ramp, a reset that follows
+       the supply releases the search at about 0.85 V, where the pair is off, so the code runs
+       to an end.
+     - high
+     - ``pindra_por`` holds the logic in reset until the supply and the bias current are good.
+     - ``cal`` (200 ns ramp) and ``startup`` (10 us ramp), both with the logic acting
+   * - R8
+     - Every value printed under a figure's name is judged. Printing ``bw_mhz`` at all four
+       settings would fail the bandwidth row on the higher settings, an untrimmed offset printed
+       as ``offset_mv`` would fail ``offset_trimmed``, and a signed gain error would pass a lone
+       maximum.
+     - medium
+     - ``bw_mhz`` is printed at 0 dB only and the other settings as ``bw4_mhz`` to ``bw12_mhz``.
+       The untrimmed offset is ``offset_untrimmed_mv``. The model's gain error will be an
+       absolute difference.
+     - the pytest tests of ``scripts/tone.py`` and ``scripts/loopgain.py``
+   * - R9
+     - HD3 is suppressed by the loop gain at 60 MHz, not at 20 MHz, which is about 6 dB less
+       than the plan assumed.
+     - medium
+     - The HD3 budget uses the loop gain at 60 MHz. ``loop`` prints ``t20_db`` and ``t60_db``.
+     - ``hd3`` at every corner at 1.62 V
+   * - S1
+     - On a 10 us supply ramp the detector trips about 3 us before the ramp ends, while the
+       plan's 64-clock wait lasts 1.3 us, so the search ran at 1.55 to 1.65 V and the code was
+       wrong at the final supply. No row saw it, because ``cal`` ramps in 200 ns.
+     - medium
+     - The wait after reset is 256 clocks (5.12 us at 50 MHz), which outlasts a 10 us ramp for
+       any trip above 1.3 V. Ramps of up to 10 us are supported. ``startup`` also prints the
+       trimmed offset after its 10 us ramp.
+     - ``startup`` bench (``ramp_offset_mv``) and the row ``offset_after_slow_ramp``
+   * - S2
+     - The plan set the output common mode to 0.3056 VDD, which is 0.495 V at 1.62 V and
+       0.605 V at 1.98 V, while the loop must hold 0.55 V. No row saw it.
+     - medium
+     - vcmref is 0.611 of the 0.9 V input common mode, taken by a resistor divider from the
+       input pins in ``pindra_bias``. The core is sized for 0.55 V at 1.62 V.
+     - ``startup`` prints the settled level (``vocm_mv``) at every corner

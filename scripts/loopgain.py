@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+"""Loop gain, crossover and phase margin from a Middlebrook double-injection AC run."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FIGURES = ["pm_deg", "ugf_mhz", "t20_db", "t60_db"]
+SPOT_FREQUENCIES = {"t20_db": 20e6, "t60_db": 60e6}
+COLUMNS = ["tv_re", "tv_im", "ti_re", "ti_im"]
+
+# Phase is anchored where T is within 45 degrees of the positive real axis.
+ANCHOR_DEG = 45.0
+
+
+class LoopError(Exception):
+    pass
+
+
+def read_sweep(path):
+    """Frequency and the named columns of an ngspice wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no such file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise LoopError(f"{path}: no data")
+
+    names = lines[0].split()
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise LoopError(f"{path}: no column {', '.join(missing)} (columns: {' '.join(names[1:])})")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise LoopError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise LoopError(f"{path}:{number}: not a row of numbers") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path}: sweep holds nan or inf")
+
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise LoopError(f"{path}: frequencies are not positive and increasing")
+    return frequency, {name: data[:, names.index(name)] for name in COLUMNS}
+
+
+def loop_gain(tv, ti):
+    """Middlebrook's combination of the two return ratios."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def unwrapped_phase_deg(gain, stop):
+    """Continuous phase, on the branch where T sits near the positive real axis.
+
+    The anchor is the lowest frequency (before index stop) within ANCHOR_DEG
+    of the positive real axis, or the lowest frequency when there is none.
+    """
+    principal = np.angle(gain)
+    phase = np.unwrap(principal)
+    near_real = np.flatnonzero(np.abs(np.degrees(principal[:stop + 1])) <= ANCHOR_DEG)
+    anchor = near_real[0] if len(near_real) else 0
+    turns = round((principal[anchor] - phase[anchor]) / (2 * math.pi))
+    return np.degrees(phase + 2 * math.pi * turns)
+
+
+def crossover(frequency, gain):
+    """Index i such that |T| falls through 1 between i and i + 1, the first one."""
+    magnitude = np.abs(gain)
+    if magnitude[0] < 1:
+        raise LoopError(f"|T| = {magnitude[0]:.4g} is below 1 at the lowest frequency")
+    for index in range(len(magnitude) - 1):
+        if magnitude[index] >= 1 > magnitude[index + 1]:
+            return index
+    raise LoopError(f"|T| never falls through 1 between {frequency[0]:.4g} and {frequency[-1]:.4g} Hz")
+
+
+def loop_figures(frequency, tv, ti, wanted=FIGURES):
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = loop_gain(tv, ti)
+    if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+        raise LoopError("T is zero or undefined (Tv + Ti = -2) somewhere in the sweep")
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    log_frequency = np.log10(frequency)
+    figures = {}
+
+    if "pm_deg" in wanted or "ugf_mhz" in wanted:
+        index = crossover(frequency, gain)
+        fraction = (0 - magnitude_db[index]) / (magnitude_db[index + 1] - magnitude_db[index])
+        log_crossing = log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])
+        phase = unwrapped_phase_deg(gain, index + 1)
+        crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+        if "pm_deg" in wanted:
+            figures["pm_deg"] = 180 + crossing_phase
+        if "ugf_mhz" in wanted:
+            figures["ugf_mhz"] = 10 ** log_crossing / 1e6
+
+    for name, spot in SPOT_FREQUENCIES.items():
+        if name not in wanted:
+            continue
+        if not frequency[0] <= spot <= frequency[-1]:
+            raise LoopError(f"{spot / 1e6:g} MHz lies outside the sweep "
+                            f"({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
+        figures[name] = float(np.interp(math.log10(spot), log_frequency, magnitude_db))
+
+    return {name: figures[name] for name in FIGURES if name in figures}
+
+
+def parse_figures(text):
+    wanted = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in wanted if name not in FIGURES]
+    if unknown or not wanted:
+        raise argparse.ArgumentTypeError(f"choose from {', '.join(FIGURES)}")
+    return wanted
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Loop-gain figures from a double-injection AC run.")
+    parser.add_argument("file", nargs="?", help="default $SIGNOFF_DIR/loop.dat")
+    parser.add_argument("--figures", type=parse_figures, default=FIGURES,
+                        help=f"comma-separated subset of {','.join(FIGURES)}")
+    args = parser.parse_args(argv)
+
+    try:
+        path = args.file
+        if not path:
+            directory = os.environ.get("SIGNOFF_DIR")
+            if not directory:
+                raise LoopError("no FILE given and SIGNOFF_DIR is not set (looked for loop.dat)")
+            path = Path(directory) / "loop.dat"
+        frequency, columns = read_sweep(path)
+        tv = columns["tv_re"] + 1j * columns["tv_im"]
+        ti = columns["ti_re"] + 1j * columns["ti_im"]
+        figures = loop_figures(frequency, tv, ti, args.figures)
+    except LoopError as error:
+        print(f"loopgain.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+"""Tone figures (HD3, gain) from an ngspice transient record."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+STEP_TOLERANCE = 1e-6
+PERIOD_TOLERANCE = 1e-3
+MIN_PERIODS = 2
+MIN_SAMPLES_PER_PERIOD = 16
+
+# A harmonic that reads exactly zero is shown 300 dB down instead of -inf.
+FLOOR_DB = -300.0
+
+
+class RecordError(Exception):
+    pass
+
+
+def print_quantum(token):
+    """Spacing of the last printed digit of a number such as 2.50000000e-10."""
+    if float(token) == 0:
+        return 0.0
+    mantissa, _, exponent = token.lower().partition("e")
+    decimals = len(mantissa.partition(".")[2])
+    return 10.0 ** (int(exponent or 0) - decimals)
+
+
+def read_record(path):
+    """Column names, the data and the print quantum of each time value."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RecordError(f"{path}: no data")
+
+    names = lines[0].split()
+    rows = []
+    quanta = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+            quanta.append(print_quantum(fields[0]))
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a row of numbers") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: record holds nan or inf")
+    return names, data, np.array(quanta)
+
+
+def window(data, quanta, start, stop):
+    """Rows with start <= time <= stop, to half a step; the whole record when both are None."""
+    if start is None and stop is None:
+        return data, quanta
+    time = data[:, 0]
+    step = (time[-1] - time[0]) / max(len(time) - 1, 1)
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    if stop <= start:
+        raise RecordError(f"window {start:.6g} to {stop:.6g} s is empty")
+    if start < time[0] - step / 2 or stop > time[-1] + step / 2:
+        raise RecordError(f"window {start:.6g} to {stop:.6g} s lies outside the record "
+                          f"({time[0]:.6g} to {time[-1]:.6g} s)")
+    keep = (time >= start - step / 2) & (time <= stop + step / 2)
+    return data[keep], quanta[keep]
+
+
+def column(names, data, name):
+    matches = [index for index, found in enumerate(names) if found == name]
+    if not matches:
+        raise RecordError(f"no column {name} (columns: {' '.join(names[1:])})")
+    if len(matches) > 1:
+        raise RecordError(f"column {name} appears {len(matches)} times")
+    return data[:, matches[0]]
+
+
+def coherent_samples(time, quanta, f0, highest_harmonic):
+    """Number of samples and whole periods for a coherent DFT at f0.
+
+    ngspice's linearize writes both ends of the record, so a record of whole
+    periods repeats its first phase in its last sample, which is then left
+    out. A record that stops one step short of a whole period is accepted too.
+    """
+    if f0 <= 0:
+        raise RecordError("f0 must be positive")
+    if len(time) < 3:
+        raise RecordError("record too short")
+
+    steps = np.diff(time)
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if step <= 0:
+        raise RecordError("time does not increase")
+
+    # The printed times carry their own rounding, which the tolerance allows for.
+    allowed = STEP_TOLERANCE * step + quanta[:-1] + quanta[1:]
+    worst = int(np.argmax(np.abs(steps - step) - allowed))
+    if abs(steps[worst] - step) > allowed[worst]:
+        raise RecordError(f"time step not uniform: {steps[worst]:.6g} s at sample {worst} "
+                          f"against {step:.6g} s")
+
+    periods_closed = (time[-1] - time[0]) * f0
+    periods_open = periods_closed + step * f0
+    if abs(periods_closed - round(periods_closed)) <= PERIOD_TOLERANCE:
+        samples, periods = len(time) - 1, round(periods_closed)
+    elif abs(periods_open - round(periods_open)) <= PERIOD_TOLERANCE:
+        samples, periods = len(time), round(periods_open)
+    else:
+        raise RecordError(f"record spans {periods_closed:.4f} periods of f0, not a whole number")
+
+    if periods < MIN_PERIODS:
+        raise RecordError(f"record holds {periods} period(s) of f0, at least {MIN_PERIODS} needed")
+    per_period = samples / (periods * highest_harmonic)
+    if per_period < MIN_SAMPLES_PER_PERIOD:
+        raise RecordError(f"{per_period:.1f} samples a period of harmonic {highest_harmonic}, "
+                          f"at least {MIN_SAMPLES_PER_PERIOD} needed")
+    return samples, periods
+
+
+def harmonic_amplitude(signal, periods, harmonic):
+    """Peak amplitude at harmonic x f0 from a single-bin DFT, rectangular window."""
+    samples = len(signal)
+    signal = signal - np.mean(signal)
+    phase = 2 * math.pi * harmonic * periods * np.arange(samples) / samples
+    return abs(2.0 / samples * np.sum(signal * np.exp(-1j * phase)))
+
+
+def check_fundamental(amplitude, signal, name):
+    # A fundamental 160 dB under the swing is print rounding, not a tone.
+    swing = np.max(np.abs(signal - np.mean(signal)))
+    if amplitude <= 1e-8 * swing or amplitude == 0:
+        raise RecordError(f"no fundamental at f0 in {name}")
+
+
+def decibels(ratio):
+    return max(20 * math.log10(ratio), FLOOR_DB) if ratio > 0 else FLOOR_DB
+
+
+def measure_hd3(path, f0, signal_name, start=None, stop=None):
+    names, data, quanta = read_record(path)
+    data, quanta = window(data, quanta, start, stop)
+    signal = column(names, data, signal_name)
+    samples, periods = coherent_samples(data[:, 0], quanta, f0, highest_harmonic=3)
+    signal = signal[:samples]
+
+    fundamental = harmonic_amplitude(signal, periods, 1)
+    check_fundamental(fundamental, signal, signal_name)
+    third = harmonic_amplitude(signal, periods, 3)
+    return {
+        "hd3_dbc": decibels(third / fundamental),
+        "fund_mvpp": 2 * fundamental * 1e3,
+    }
+
+
+def measure_gain(path, f0, input_name, output_name, start=None, stop=None):
+    names, data, quanta = read_record(path)
+    data, quanta = window(data, quanta, start, stop)
+    input_signal = column(names, data, input_name)
+    output_signal = column(names, data, output_name)
+    samples, periods = coherent_samples(data[:, 0], quanta, f0, highest_harmonic=1)
+    input_signal = input_signal[:samples]
+    output_signal = output_signal[:samples]
+
+    input_amplitude = harmonic_amplitude(input_signal, periods, 1)
+    check_fundamental(input_amplitude, input_signal, input_name)
+    output_amplitude = harmonic_amplitude(output_signal, periods, 1)
+    check_fundamental(output_amplitude, output_signal, output_name)
+    return {"gain_db": 20 * math.log10(output_amplitude / input_amplitude)}
+
+
+def default_file(name):
+    directory = os.environ.get("SIGNOFF_DIR")
+    if not directory:
+        raise RecordError(f"no FILE given and SIGNOFF_DIR is not set (looked for {name})")
+    return Path(directory) / name
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure a tone in an ngspice wrdata record.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    hd3 = commands.add_parser("hd3", help="third harmonic over the fundamental")
+    hd3.add_argument("file", nargs="?", help="default $SIGNOFF_DIR/hd3.dat")
+    hd3.add_argument("--f0", type=float, required=True, help="fundamental, Hz")
+    hd3.add_argument("--signal", required=True)
+    hd3.add_argument("--start", type=float, help="window start, s")
+    hd3.add_argument("--stop", type=float, help="window end, s")
+
+    gain = commands.add_parser("gain", help="output over input at the fundamental")
+    gain.add_argument("file", nargs="?", help="default $SIGNOFF_DIR/tone.dat")
+    gain.add_argument("--f0", type=float, required=True, help="fundamental, Hz")
+    gain.add_argument("--input", required=True)
+    gain.add_argument("--output", required=True)
+    gain.add_argument("--start", type=float, help="window start, s")
+    gain.add_argument("--stop", type=float, help="window end, s")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "hd3":
+            path = args.file or default_file("hd3.dat")
+            figures = measure_hd3(path, args.f0, args.signal, args.start, args.stop)
+        else:
+            path = args.file or default_file("tone.dat")
+            figures = measure_gain(path, args.f0, args.input, args.output,
+                                   args.start, args.stop)
+    except RecordError as error:
+        print(f"tone.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,34 @@
+* pindra_fbnet: input resistors, tapped feedback strings, gain switches and calibration short
+.subckt pindra_fbnet inp inn sump sumn outp outn sel0 sel1 sel2 sel3 cal vdd vss
+
+* input resistors, 1017 ohm
+xrinp inp sump vss sky130_fd_pr__res_high_po w=10 l=30
+xrinn inn sumn vss sky130_fd_pr__res_high_po w=10 l=30
+
+* feedback strings from the summing node out to tap 3
+* Each segment is 10 um wide or more with at least 300 um2 of body for matching.
+* Taps sit at 1.068, 1.744, 2.906 and 5.01 Rin with the 20 ohm switch, which puts
+* the steps at 4 dB with the 25.6 dB of open-loop gain left at 20 MHz.
+xrf1p sump tap0p vss sky130_fd_pr__res_high_po w=10.2 l=32.16
+xrf2p tap0p tap1p vss sky130_fd_pr__res_high_po w=12.5 l=25.16
+xrf3p tap1p tap2p vss sky130_fd_pr__res_high_po w=10 l=35.05
+xrf4p tap2p tap3p vss sky130_fd_pr__res_high_po w=10 l=64.55
+xrf1n sumn tap0n vss sky130_fd_pr__res_high_po w=10.2 l=32.16
+xrf2n tap0n tap1n vss sky130_fd_pr__res_high_po w=12.5 l=25.16
+xrf3n tap1n tap2n vss sky130_fd_pr__res_high_po w=10 l=35.05
+xrf4n tap2n tap3n vss sky130_fd_pr__res_high_po w=10 l=64.55
+
+* tap switches at the output end, where the common mode is 0.55 V
+* 0.6 V of overdrive at typical: about 20 ohm, 2% of the 0 dB Rf
+xs0p tap0p sel0 outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xs1p tap1p sel1 outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xs2p tap2p sel2 outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xs3p tap3p sel3 outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xs0n tap0n sel0 outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xs1n tap1n sel1 outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xs2n tap2n sel2 outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xs3n tap3n sel3 outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* calibration short, LVT for gate drive at 0.73 V; about 50 ohm at the slow corner
+xsh sump cal sumn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+.ends pindra_fbnet
