@@ -72,7 +72,7 @@ while k < 4
   meas ac fbw when gdb=glow fall=1
   let fbw_mhz = fbw/1e6
   set kk = "$&k"
-  wrdata ac$kk.dat gdb
+  wrdata ac{$kk}.dat gdb
   set gain$kk = "$&g20"
   set bw$kk = "$&fbw_mhz"
   let k = k + 1

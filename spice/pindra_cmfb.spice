@@ -5,12 +5,13 @@
 xrap outp sense vss sky130_fd_pr__res_high_po w=1 l=60
 xran outn sense vss sky130_fd_pr__res_high_po w=1 l=60
 
-* 20 uA tail from vbn
+* 17 uA tail from vbn, 2/1 um against the 10/1 um reference
 xmtn pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * error pair, LVT PMOS: the inputs sit at 0.55 V
+* gm/ID 7 at 8.8 uA: 64 uS, kept low so the loop crosses near 200 MHz
 xmea da sense tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmeb db vcmref tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmda da da vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,6 +23,6 @@ xmsb pm db vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmpd pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpo vcmfb pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* dominant pole of the common-mode loop, to vdd like the load sources
+* dominant pole of the common-mode loop, 0.8 pF to vdd like the load sources
 xcc vdd vcmfb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends pindra_cmfb

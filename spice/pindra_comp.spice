@@ -2,7 +2,7 @@
 
 .subckt pindra_comp inp inn clk en q vdd vss
 
-* clock gate
+* clock gate, reset while en is low
 xei0 enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xei1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgn0 ckn clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -12,27 +12,40 @@ xgp1 ckn clk gate vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xgc0 ck ckn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xgc1 ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* input isolation
+* The pair's kickback reached 40 mV on the follower outputs in calibration. 4.9k in
+* each input spreads the charge over 1.5 ns, against 3 clocks of settling.
+xrip inp inpf vss sky130_fd_pr__res_high_po w=1 l=14
+xrin inn innf vss sky130_fd_pr__res_high_po w=1 l=14
+
 * tail and input pair
-xtail tail ck vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xin1 di1 inp tail vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ 24 um2: 1.7 mV sigma for the pair
-xin2 di2 inn tail vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+* The pair is drawn at minimum length because the PMOS threshold rises
+* steeply with length. With 0.65 V in at ss, -40 C and 1.62 V, l=0.5
+* conducts 0.01 uA/um against 1.6 uA/um at l=0.15.
+* The tail is kept narrow so the pair runs at a higher gm/ID at ff. That
+* refers 0.24 of a cross-coupled PMOS threshold error to the input at ff,
+* against 0.4 with a w=32 tail.
+xtail tail ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xin1 di1 inpf tail vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06 $ 36 um2: 1.4 mV sigma for the pair
+xin2 di2 innf tail vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 
 * regeneration
-xlp1 o1 o2 di1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlp2 o2 o1 di2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xln1 o1 o2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xln2 o2 o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlp1 o1 o2 di1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ largest offset term after the pair, 3.1 mV sigma each
+xlp2 o2 o1 di2 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xln1 o1 o2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ not lvt, whose mismatch is 1.6 times larger
+xln2 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset
-xrd1 di1 ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrd1 di1 ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears the pair's drains early in the reset phase
 xrd2 di2 ck vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xro1 o1 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xro2 o2 ck vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Both outputs rise together to about one NMOS threshold before the latch
-* resolves, so these inverters are skewed to switch well above that.
+* Both outputs rise together before the latch resolves, the losing one to
+* 0.50 V at ss and 0.72 V at ff, so these inverters are skewed to switch
+* well above that.
 xsn1 rb o1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsp1 rb o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1 rb o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5:1 against the NMOS
 xsn2 sb o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp2 sb o2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -48,6 +61,6 @@ xlb3 qbi qi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * output buffer
 xqn q qbi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqp q qbi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqp q qbi vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full swing into the logic's bridge
 
 .ends pindra_comp

@@ -30,5 +30,9 @@ xs2n tap2n sel2 outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25
 xs3n tap3n sel3 outn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * calibration short, LVT for gate drive at 0.73 V; about 50 ohm at the slow corner
-xsh sump cal sumn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* Its gate is slowed to 20 ns through 50k and 0.3 pF. With the buffer's edge, the channel
+* charge kicked both summing nodes and put 40 mV of common mode on the load.
+xrg cal calg vss sky130_fd_pr__res_high_po w=0.35 l=53
+xcg calg vss sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
+xsh sump calg sumn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 .ends pindra_fbnet

@@ -5,6 +5,7 @@ pindra_comp input offset over mismatch samples
 .param vdd=1.8 vcm=0.55
 .temp 27
 .option seed=11
+.csparam vdd={vdd}
 
 * supply and clock
 vsup vdd 0 {vdd}
@@ -62,8 +63,8 @@ cq20 q20 0 5f
 .control
 set num_threads=1
 save clk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20
-tran 10p 1640n
-let vhalf = {vdd}/2
+tran 100p 1640n
+let vhalf = vdd/2
 let count = 0
 let sum = 0
 let sumsq = 0

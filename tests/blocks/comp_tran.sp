@@ -4,6 +4,7 @@ pindra_comp decision time for a 1 mV input, 50 MHz clock
 .include spice/pindra_comp.spice
 .param vdd=1.8 vcm=0.55 vid=1m
 .temp 27
+.csparam vdd={vdd}
 
 * supply, clock and enable
 vsup vdd 0 {vdd}
@@ -21,14 +22,14 @@ cq q 0 5f
 
 .control
 set num_threads=1
-tran 5p 505n
-let vhalf = {vdd}/2
+tran 20p 505n
+let vhalf = vdd/2
 
 * q rises in the evaluation from 50 ns and falls in the one from 70 ns
 meas tran trise when v(q)=vhalf rise=1 from=50n to=60n
 meas tran tfall when v(q)=vhalf fall=1 from=70n to=80n
-meas tran qhigh avg v(q) from=65n to=69n
-meas tran qlow avg v(q) from=85n to=89n
+meas tran qhigh min v(q) from=58n to=70n
+meas tran qlow max v(q) from=78n to=90n
 meas tran iact avg i(vsup) from=40n to=120n
 meas tran iidle avg i(vsup) from=445n to=505n
 

@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the runs that `make typical` leaves in build/signoff."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
+SETTINGS_DB = [0, 4, 8, 12]
+
+
+def read_columns(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"plots.py: {path}: no such file (run `make` first)")
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    data = np.loadtxt(lines[1:], ndmin=2)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def closed_loop(run_dir, out):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6))
+    for index, setting in enumerate(SETTINGS_DB):
+        columns = read_columns(run_dir / f"ac{index}.dat")
+        axes.semilogx(columns["frequency"], columns["gdb"], label=f"{setting} dB setting")
+    axes.set_xlim(1e6, 3e9)
+    axes.set_ylim(-20, 10)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain into the matched load (dB)")
+    axes.set_title(f"Closed-loop response, schematic, typical corner ({run_dir.name} run of ac)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
+def calibration(run_dir, out, vdd):
+    columns = read_columns(run_dir / "caltran.dat")
+    time_us = columns["time"] * 1e6
+    code = sum((columns[f"v(xdut.t{bit})"] > vdd / 2) * 2 ** bit for bit in range(6))
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4))
+    top.plot(time_us, columns["vload"] * 1e3, linewidth=0.6)
+    top.set_ylabel("load, differential (mV)")
+    top.set_ylim(-60, 60)
+    top.grid(alpha=0.3)
+    bottom.step(time_us, code, where="post", label="trim code")
+    bottom.plot(time_us, columns["v(xdut.cal)"] / vdd * 63, linewidth=0.8, label="cal (scaled)")
+    bottom.set_ylabel("code")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    bottom.legend(fontsize=8, loc="upper left")
+    top.set_title(f"Calibration transient, schematic, typical corner ({run_dir.name} run of cal)")
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="pindra")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    args = parser.parse_args(argv)
+
+    closed_loop(RUNS / f"{args.config}.sim.ac" / "spec" / "ac" / "typical", args.out / "closed_loop_typical.png")
+    calibration(RUNS / f"{args.config}.sim.cal" / "spec" / "cal" / "typical", args.out / "calibration_typical.png", 1.8)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
