@@ -7,7 +7,7 @@ CONFIG := signoff/pindra.toml
 .DEFAULT_GOAL := typical
 include mk/logic.mk
 
-.PHONY: typical test pytest signoff gmid clean
+.PHONY: typical test pytest signoff gmid plots clean
 
 typical: cosim
 	$(SIGNOFF) sim $(CONFIG) cal --corner typical --samples 0
@@ -24,6 +24,10 @@ signoff: cosim
 
 gmid:
 	$(PYTHON) scripts/gmid.py
+
+# needs matplotlib, and the runs that `make` leaves in build/
+plots:
+	$(PYTHON) scripts/plots.py
 
 clean: clean-cosim
 	rm -rf build

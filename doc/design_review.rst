@@ -98,4 +98,4 @@ column names the bench or row of ``signoff/pindra.toml`` that now exercises it.
      - medium
      - vcmref is 0.611 of the 0.9 V input common mode, taken by a resistor divider from the
        input pins in ``pindra_bias``. The core is sized for 0.55 V at 1.62 V.
-     - ``startup`` prints the settled level (``vocm_mv``) at every corner
+     - the row ``output_common_mode`` (``startup.vocm_mv``, 525 to 575 mV) at every corner

@@ -36,5 +36,63 @@ Gain steps short of 4 dB
 With the taps at exactly 10^(k/5) Rin the steps at 20 MHz were 3.77, 3.66 and 3.47 dB. The
 open-loop gain left at 20 MHz is about 19, which takes 0.5 dB off the 0 dB setting and 2.3 dB
 off the 12 dB setting. The taps are now set against that loop gain (1.07, 1.74, 2.91 and
-5.01 Rin), which gives 4.00 to 4.02 dB at typical. At the slow corner the loop gain is lower
-and the last step is 3.23 dB, which is still open.
+5.01 Rin), which gave 4.00 to 4.02 dB at typical. At the slow corner the last step was still
+3.23 dB, for the reason below.
+
+Loads out of saturation at the slow corner
+------------------------------------------
+
+At ss, -40 C and 1.62 V the follower needed 0.76 V of Vgs, which put the gain nodes at 1.31 V
+and left the PMOS loads 0.31 V of Vsd against 0.24 V of Vdsat. Their gds rose from 0.19 to
+0.52 mS, the open-loop gain fell from 41 to 24, the 8 to 12 dB step read 3.28 dB and the
+0 dB gain into the load -7.05 dB. Doubling the loads' width instead cost 10 dB of HD3 at
+typical (-57 to -47 dBc), so the followers were widened from 200 to 400 um. Their Vgs fell
+by about 45 mV, and the last step at slow is now 3.74 dB with HD3 at -52 dBc.
+
+Calibration short kicked the common mode
+----------------------------------------
+
+In the start-up run the output common mode was within 1.4 mV of its final level by the end
+of the ramp, but jumped 38 mV when cal rose and 44 mV when it fell, so the settling figure
+read 4 us. The buffer's 100 ps edge drove the short's channel charge into both summing nodes
+at once. The short's gate now goes through 50k and 0.3 pF (20 ns), and the common mode stays
+inside 10 mV. Series resistors of 4.9k were added at the comparator's inputs as well, before
+the short was found to be the cause; they keep the pair's kickback off the outputs.
+
+Detector trip with the new bias reference
+-----------------------------------------
+
+The power-on detector compares a tap of the supply with vbn. With the reference diode widened
+to 10/1 um, vbn fell from about 1.0 V to 0.86 V and the trip would have fallen to 1.23 V,
+below the 1.3 V that the power-up wait is sized for. The tap moved from 0.7 to 0.6 of the
+supply, which puts the trip at 1.44 to 1.54 V over tt, ss and ff at -40 and 85 C on a 10 us
+ramp.
+
+Comparator pair starved at the slow corner
+------------------------------------------
+
+A pfet_01v8 pair at L = 0.5 um conducts about 0.01 uA/um at ss, -40 C and 1.62 V with its
+inputs at 0.65 V, against 1.6 uA/um at L = 0.15 um, because the long device's threshold is
+near 1 V. The pair is 240/0.15 um (36 um2 a device, 1.5 to 1.7 mV of offset sigma in the
+block's mismatch runs) and the tail is kept narrow.
+
+Wide DAC devices did not match their units
+------------------------------------------
+
+One 32/4 um device carried 23% more current than 32 units of 1/4 um at tt (31% at ss),
+because the narrow unit's effective width differs from its drawn width. Every bit is now
+built from repeated 1/4 um units, and the DNL in the block run is 0.02 LSB.
+
+Detector output floated up at low supply
+----------------------------------------
+
+Below about 0.7 V every transistor of the detector is off, and at -40 C the junction
+capacitances divided the supply so that rst_n reached half of it. A 1 Mohm resistor from
+rst_n to ground now holds it low at any supply.
+
+Open items from the block runs
+------------------------------
+
+The DAC's capacitance on a gain node is 53 fF at ff, 1.98 V and 85 C with every unit on one
+side, above the 30 fF aimed for, because the steering switches leave saturation there. It is
+14 fF at typical with the bias used now.

@@ -3,11 +3,12 @@
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+import wrdata
+from wrdata import RecordError as LoopError
 
 FIGURES = ["pm_deg", "ugf_mhz", "t20_db", "t60_db"]
 SPOT_FREQUENCIES = {"t20_db": 20e6, "t60_db": 60e6}
@@ -17,36 +18,12 @@ COLUMNS = ["tv_re", "tv_im", "ti_re", "ti_im"]
 ANCHOR_DEG = 45.0
 
 
-class LoopError(Exception):
-    pass
-
-
 def read_sweep(path):
-    """Frequency and the named columns of an ngspice wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise LoopError(f"{path}: no data")
-
-    names = lines[0].split()
+    """Frequency and the loop columns of an ngspice wrdata file."""
+    names, data, _ = wrdata.read(path)
     missing = [name for name in COLUMNS if name not in names]
     if missing:
         raise LoopError(f"{path}: no column {', '.join(missing)} (columns: {' '.join(names[1:])})")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise LoopError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a row of numbers") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise LoopError(f"{path}: sweep holds nan or inf")
-
     frequency = data[:, 0]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise LoopError(f"{path}: frequencies are not positive and increasing")
@@ -130,12 +107,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        path = args.file
-        if not path:
-            directory = os.environ.get("SIGNOFF_DIR")
-            if not directory:
-                raise LoopError("no FILE given and SIGNOFF_DIR is not set (looked for loop.dat)")
-            path = Path(directory) / "loop.dat"
+        path = args.file or wrdata.in_run_folder("loop.dat")
         frequency, columns = read_sweep(path)
         tv = columns["tv_re"] + 1j * columns["tv_im"]
         ti = columns["ti_re"] + 1j * columns["ti_im"]

@@ -64,12 +64,15 @@ def calibration(run_dir, out, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", default="pindra")
+    parser.add_argument("--ac", type=Path, default=RUNS / "pindra.sim.ac",
+                        help="output folder of `signoff sim ... ac`")
+    parser.add_argument("--cal", type=Path, default=RUNS / "pindra.sim.cal",
+                        help="output folder of `signoff sim ... cal`")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
 
-    closed_loop(RUNS / f"{args.config}.sim.ac" / "spec" / "ac" / "typical", args.out / "closed_loop_typical.png")
-    calibration(RUNS / f"{args.config}.sim.cal" / "spec" / "cal" / "typical", args.out / "calibration_typical.png", 1.8)
+    closed_loop(args.ac / "spec" / "ac" / "typical", args.out / "closed_loop_typical.png")
+    calibration(args.cal / "spec" / "cal" / "typical", args.out / "calibration_typical.png", 1.8)
     return 0
 
 

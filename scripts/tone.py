@@ -3,11 +3,12 @@
 
 import argparse
 import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
+
+import wrdata
+from wrdata import RecordError
 
 STEP_TOLERANCE = 1e-6
 PERIOD_TOLERANCE = 1e-3
@@ -16,10 +17,6 @@ MIN_SAMPLES_PER_PERIOD = 16
 
 # A harmonic that reads exactly zero is shown 300 dB down instead of -inf.
 FLOOR_DB = -300.0
-
-
-class RecordError(Exception):
-    pass
 
 
 def print_quantum(token):
@@ -33,29 +30,8 @@ def print_quantum(token):
 
 def read_record(path):
     """Column names, the data and the print quantum of each time value."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise RecordError(f"{path}: no data")
-
-    names = lines[0].split()
-    rows = []
-    quanta = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-            quanta.append(print_quantum(fields[0]))
-        except ValueError:
-            raise RecordError(f"{path}:{number}: not a row of numbers") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: record holds nan or inf")
-    return names, data, np.array(quanta)
+    names, data, times = wrdata.read(path)
+    return names, data, np.array([print_quantum(token) for token in times])
 
 
 def window(data, quanta, start, stop):
@@ -177,13 +153,6 @@ def measure_gain(path, f0, input_name, output_name, start=None, stop=None):
     return {"gain_db": 20 * math.log10(output_amplitude / input_amplitude)}
 
 
-def default_file(name):
-    directory = os.environ.get("SIGNOFF_DIR")
-    if not directory:
-        raise RecordError(f"no FILE given and SIGNOFF_DIR is not set (looked for {name})")
-    return Path(directory) / name
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure a tone in an ngspice wrdata record.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -206,10 +175,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "hd3":
-            path = args.file or default_file("hd3.dat")
+            path = args.file or wrdata.in_run_folder("hd3.dat")
             figures = measure_hd3(path, args.f0, args.signal, args.start, args.stop)
         else:
-            path = args.file or default_file("tone.dat")
+            path = args.file or wrdata.in_run_folder("tone.dat")
             figures = measure_gain(path, args.f0, args.input, args.output,
                                    args.start, args.stop)
     except RecordError as error:
