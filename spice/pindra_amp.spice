@@ -22,7 +22,7 @@ xcn xn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * followers, body on source in their own p-wells over deep n-well
 * gm/ID 16 at 4.4 mA: gm 71 mS. The width keeps Vgs at 0.62 V, so the load
-* keeps 0.31 V of Vsd at ss, -40 C and 1.62 V.
+* keeps 0.36 V of Vsd (Vdsat 0.24 V) at ss, -40 C and 1.62 V.
 xm5 vdd xp outp outp sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 xm6 vdd xn outn outn sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
 

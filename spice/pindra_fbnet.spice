@@ -8,7 +8,7 @@ xrinn inn sumn vss sky130_fd_pr__res_high_po w=10 l=30
 * feedback strings from the summing node out to tap 3
 * Each segment is 10 um wide or more with at least 300 um2 of body for matching.
 * Taps sit at 1.068, 1.744, 2.906 and 5.01 Rin with the 20 ohm switch, which puts
-* the steps at 4 dB with the 25.6 dB of open-loop gain left at 20 MHz.
+* the steps near 4 dB with about 26 dB of open-loop gain left at 20 MHz.
 xrf1p sump tap0p vss sky130_fd_pr__res_high_po w=10.2 l=32.16
 xrf2p tap0p tap1p vss sky130_fd_pr__res_high_po w=12.5 l=25.16
 xrf3p tap1p tap2p vss sky130_fd_pr__res_high_po w=10 l=35.05

@@ -52,7 +52,8 @@ otherwise. The bench that made each figure is named in the last column.
 | HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -53.2 dBc | at most -40 dBc | hd3 |
 | Supply power after calibration | 22.4 mW | at most 28 mW | cal |
 | Trim code with no mismatch | 31 of 63 | | cal |
-| Output common mode after the ramp | 542 mV | 525 to 575 mV | startup |
+| Output common mode after the ramp | 542 mV (538 to 543 mV over corners) | 525 to 575 mV | startup |
+| Trimmed offset after a 10 us ramp, slow corner, 2 samples | 0.13 to 0.43 mV | within 3 mV | startup |
 | Common-mode settling after a 10 us ramp | settled before the ramp ends | at most 1000 ns | startup |
 
 The trimmed offset is judged at the slow corner (ss, 1.62 V) at -40 and 85 C over 8
@@ -67,6 +68,26 @@ either end. The same run met every row of the specification on transistors at th
 ![Calibration transient](doc/calibration_typical.png)
 
 The two plots are written by `scripts/plots.py` from the runs that `make` leaves in `build/`.
+
+## Power-up
+
+The power-on detector holds the logic in reset until the supply passes 1.44 to 1.54 V (over
+tt, ss and ff at -40 and 85 C) and the bench current is present. The logic then waits 256
+clocks (5.12 us at 50 MHz), which outlasts a supply ramp of up to 10 us from 0 V, so the
+search always runs at the final supply. Calibration itself takes 28 clocks: the 0 dB tap is
+selected whatever the gain pins say, the summing nodes are shorted, and six SAR decisions
+are made four clocks apart. The input must carry no differential signal from reset until
+ready rises, about 5.7 us after the detector trips.
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | input, 0.9 V common mode from the source |
+| loadp, loadn | out | to the 100 ohm differential load, through the on-chip 50 ohm resistors |
+| ibias | in | 100 uA bias current into the chip |
+| clk | in | 50 MHz calibration clock |
+| gain0, gain1 | in | gain setting (0, 4, 8, 12 dB), applied once ready is high |
+| ready | out | calibration done |
+| vdd, vss | supply | 1.62 to 1.98 V |
 
 ## Running it
 
