@@ -56,8 +56,10 @@ In the start-up run the output common mode was within 1.4 mV of its final level 
 of the ramp, but jumped 38 mV when cal rose and 44 mV when it fell, so the settling figure
 read 4 us. The buffer's 100 ps edge drove the short's channel charge into both summing nodes
 at once. The short's gate now goes through 50k and 0.3 pF (20 ns), and the common mode stays
-inside 10 mV. The comparator's kickback was suspected first, but series resistors at its
-inputs left the 38 and 44 mV steps as they were, so they were taken out again.
+inside 10 mV at typical. Series resistors of 4.9k at the comparator's inputs were tried
+first and left those two steps as they were, but they are still needed: taken out again,
+the start-up run at the fast corner read 3060 ns, because the comparator's kickback alone
+moved the common mode by more than 10 mV during the search.
 
 Detector trip with the new bias reference
 -----------------------------------------

@@ -12,6 +12,13 @@ xgp1 ckn clk gate vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 xgc0 ck ckn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xgc1 ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* input isolation
+* 4.9k in each input spreads the pair's kickback over 1.5 ns, against 3 clocks of
+* settling. Without them the start-up run at ff, 1.98 V and 85 C saw the output common
+* mode leave its 10 mV band during calibration, 3 us after the ramp.
+xrip inp inpf vss sky130_fd_pr__res_high_po w=1 l=14
+xrin inn innf vss sky130_fd_pr__res_high_po w=1 l=14
+
 * tail and input pair
 * The pair is drawn at minimum length because the PMOS threshold rises
 * steeply with length. With 0.65 V in at ss, -40 C and 1.62 V, l=0.5
@@ -20,8 +27,8 @@ xgc1 ck ckn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 * refers 0.24 of a cross-coupled PMOS threshold error to the input at ff,
 * against 0.4 with a w=32 tail.
 xtail tail ck vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin1 di1 inp tail vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06 $ 36 um2: 1.4 mV sigma for the pair
-xin2 di2 inn tail vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
+xin1 di1 inpf tail vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06 $ 36 um2: 1.4 mV sigma for the pair
+xin2 di2 innf tail vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06
 
 * regeneration
 xlp1 o1 o2 di1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ largest offset term after the pair, 3.1 mV sigma each
