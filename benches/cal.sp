@@ -10,9 +10,9 @@ ibias vb ibias 100u
 vclk ck 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 rclk ck clk 50
 
-* gain pins at 12 dB through power-up, 0 dB once calibrated
-vg1 g1 0 pwl(0 {vdd} 6.4u {vdd} 6.4002u 0)
-vg0 g0 0 pwl(0 {vdd} 6.4u {vdd} 6.4002u 0)
+* gain pins at 12 dB through power-up, 0 dB once calibrated, then 4 and 8 dB for power
+vg1 g1 0 pwl(0 {vdd} 6.4u {vdd} 6.4002u 0 7.7u 0 7.7002u {vdd})
+vg0 g0 0 pwl(0 {vdd} 6.4u {vdd} 6.4002u 0 7.4u 0 7.4002u {vdd} 7.7u {vdd} 7.7002u 0)
 rg1 g1 gain1 100
 rg0 g0 gain0 100
 
@@ -37,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 save loadp loadn inp inn ready vdd#branch xdut.cal xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5
 
-tran 50p 7.4u 3u
+tran 50p 7.95u 3u
 let vload = v(loadp) - v(loadn)
 let vin = v(inp) - v(inn)
 let half = vsupply / 2
@@ -54,13 +54,22 @@ meas tran untrimmed avg vload from=3.6u to=4.0u
 let offset_untrimmed_mv = untrimmed * 1000
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 
-* trimmed offset and supply power, calibrated, 0 dB, no input
+* trimmed offset, calibrated, 0 dB, no input
 meas tran trimmed avg vload from=6.6u to=7.0u
 let offset_mv = trimmed * 1000
 echo "offset_mv = $&offset_mv"
-meas tran supply avg i(vdd) from=6.6u to=7.0u
-let power_mw = -supply * vsupply * 1000
-echo "power_mw = $&power_mw"
+
+* supply power after calibration at 12, 0, 4 and 8 dB
+* The tail current follows the setting, so every setting is printed and the row takes the
+* worst. 12 dB is read before the pins move, 4 and 8 dB over whole periods of the tone.
+meas tran supply12 avg i(vdd) from=6.15u to=6.35u
+meas tran supply0 avg i(vdd) from=6.6u to=7.0u
+meas tran supply4 avg i(vdd) from=7.55u to=7.65u
+meas tran supply8 avg i(vdd) from=7.85u to=7.95u
+foreach setting 12 0 4 8
+  let power_mw = -supply$setting * vsupply * 1000
+  echo "power_mw = $&power_mw"
+end
 
 * final code from the trim nets
 let code = 0

@@ -25,26 +25,8 @@ rs3 0 sel3 100
 
 * the assembly of pindra_analog, opened between the followers and everything they drive
 * Both the load-gate loop and the path through Rf and the tail are inside.
-xbias inp inn ibias vbn vcmref vdd 0 pindra_bias
-xfbnet inp inn sump sumn outp outn sel0 sel1 sel2 sel3 cal vdd 0 pindra_fbnet
-xamp sump sumn xp xn foutp foutn vcmfb vbn vdd 0 pindra_amp
-xcmfb outp outn vcmref vcmfb vbn vdd 0 pindra_cmfb
-xtrim xp xn t0 t1 t2 t3 t4 t5 cal vbn vdd 0 pindra_trim
-xcomp outp outn clk cmp_en q vdd 0 pindra_comp
-xpor vbn rst_n vdd 0 pindra_por
-xrsp outp loadp 0 sky130_fd_pr__res_high_po w=40 l=4.9
-xrsn outn loadn 0 sky130_fd_pr__res_high_po w=40 l=4.9
-cwsp sump 0 20f
-cwsn sumn 0 20f
-cwxp xp 0 20f
-cwxn xn 0 20f
-cwop outp 0 30f
-cwon outn 0 30f
-cwfp foutp 0 30f
-cwfn foutn 0 30f
-cwlp loadp 0 50f
-cwln loadn 0 50f
-cwcm vcmfb 0 30f
+xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n
++ sump sumn sump sumn foutp foutn outp outn vdd 0 pindra_assembly
 
 * injection in phase: voltage in series, current into the joint
 vinjp jp outp dc 0 ac 1

@@ -24,26 +24,8 @@ rs2 0 sel2 100
 rs3 0 sel3 100
 
 * the assembly of pindra_analog, opened between the feedback network and the pair's gates
-xbias inp inn ibias vbn vcmref vdd 0 pindra_bias
-xfbnet inp inn sumfp sumfn outp outn sel0 sel1 sel2 sel3 cal vdd 0 pindra_fbnet
-xamp sumap suman xp xn outp outn vcmfb vbn vdd 0 pindra_amp
-xcmfb outp outn vcmref vcmfb vbn vdd 0 pindra_cmfb
-xtrim xp xn t0 t1 t2 t3 t4 t5 cal vbn vdd 0 pindra_trim
-xcomp outp outn clk cmp_en q vdd 0 pindra_comp
-xpor vbn rst_n vdd 0 pindra_por
-xrsp outp loadp 0 sky130_fd_pr__res_high_po w=40 l=4.9
-xrsn outn loadn 0 sky130_fd_pr__res_high_po w=40 l=4.9
-cwsfp sumfp 0 10f
-cwsfn sumfn 0 10f
-cwsap sumap 0 10f
-cwsan suman 0 10f
-cwxp xp 0 20f
-cwxn xn 0 20f
-cwop outp 0 60f
-cwon outn 0 60f
-cwlp loadp 0 50f
-cwln loadn 0 50f
-cwcm vcmfb 0 30f
+xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n
++ sumfp sumfn sumap suman outp outn outp outn vdd 0 pindra_assembly
 
 * injection in antiphase: voltage in series, current into the joint
 vinjp jp sumap dc 0 ac 1

@@ -99,3 +99,21 @@ column names the bench or row of ``signoff/pindra.toml`` that now exercises it.
      - vcmref is 0.611 of the 0.9 V input common mode, taken by a resistor divider from the
        input pins in ``pindra_bias``. The core is sized for 0.55 V at 1.62 V.
      - the row ``output_common_mode`` (``startup.vocm_mv``, 525 to 575 mV) at every corner
+   * - C1
+     - Headroom is worst hot, not cold. At ss, 1.62 V, 85 C and 12 dB the resistor tail carried
+       65% more current than at 0 dB, the loads fell out of saturation, the lowest step read
+       3.24 dB and the 0 dB gain into the load -7.28 dB. tt and ff at 85 C and 1.62 V missed
+       the steps as well.
+     - high
+     - A fourth corner, ``slow_hot`` (ss, 1.62 V, 85 C, res and cap high). The tail resistor is
+       now a string whose segments are shorted by the tap select, so at typical and at
+       ``slow_hot`` the pair current stays within 5% of its 0 dB value at every setting. The
+       loads and followers are wider.
+     - every row at ``slow_hot``, and the crossing runs at 85 C and 1.62 V
+   * - C2
+     - The power row read the 0 dB setting alone, while the tail current followed the setting
+       (22.6 mW at 0 dB and 26.7 mW at 12 dB at typical).
+     - medium
+     - ``cal`` prints ``power_mw`` at all four settings after calibration, so the row takes
+       the worst.
+     - the ``power`` row

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first whole circuit was built at the typical corner,
-with its cause and its fix. Figures come from schematic runs of ngspice at tt, 27 C.
+Each entry is a failure met while the circuit was built, with its cause and its fix. The
+first entries were met at the typical corner (tt, 27 C), the later ones over the corners.
+Every figure comes from a schematic run of ngspice unless the entry says otherwise.
 
 Pair at minimum length had no gain
 ----------------------------------
@@ -98,3 +99,24 @@ Open items from the block runs
 The DAC's capacitance on a gain node is 53 fF at ff, 1.98 V and 85 C with every unit on one
 side, above the 30 fF aimed for, because the steering switches leave saturation there. It is
 14 fF at typical with the bias used now.
+
+Loads out of saturation hot at the low supply
+---------------------------------------------
+
+At ss, 1.62 V and 85 C (the corner ``slow_hot``) the 0 dB gain into the load read -7.28 dB
+and the gain steps 3.24 to 3.65 dB, in ``ac`` runs with the trim at mid code. tt and ff at
+85 C and 1.62 V missed the steps too. The summing-node common mode is set by the divider of
+Rin and Rf between the 0.9 V input and the 0.55 V output, so it rose from 0.72 V at 0 dB to
+0.84 V at 12 dB. The tail resistor's voltage went from 0.107 V to 0.176 V and the pair
+current rose by 65%. The common-mode loop pulled the load gates to 0.61 V to carry it, the
+loads had 0.40 V of Vsd against 0.48 V of Vdsat, and the open-loop gain fell to 12. Even at
+0 dB it was only 18, because the loads' Vdsat was 0.38 V there.
+
+The tail is now a string of four res_high_po segments, and the tap select shorts the lower
+ones through nfet_01v8 switches whose sources sit at ground with the full supply on their
+gates. Each step up in gain adds a segment, so the pair current at typical stays between
+1.33 and 1.40 mA a side at every setting (1.43 to 2.45 mA before). The loads went from 320
+to 640 um and the followers from 400 to 600 um, which gives the loads 0.42 V of Vsd against
+0.27 V of Vdsat at slow_hot and an open-loop gain of 30 there. The taps were then reset
+against the new loop gain. The 0 dB gain is now -6.73 dB and the steps 3.96 to 3.97 dB at
+slow_hot, and supply power at typical is within 0.7 mW across the settings.

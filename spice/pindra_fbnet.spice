@@ -9,14 +9,14 @@ xrinn inn sumn vss sky130_fd_pr__res_high_po w=10 l=30
 * Each segment is 10 um wide or more with at least 300 um2 of body for matching.
 * Taps sit at 1.068, 1.744, 2.906 and 5.01 Rin with the 20 ohm switch, which puts
 * the steps near 4 dB with about 26 dB of open-loop gain left at 20 MHz.
-xrf1p sump tap0p vss sky130_fd_pr__res_high_po w=10.2 l=32.16
-xrf2p tap0p tap1p vss sky130_fd_pr__res_high_po w=12.5 l=25.16
-xrf3p tap1p tap2p vss sky130_fd_pr__res_high_po w=10 l=35.05
-xrf4p tap2p tap3p vss sky130_fd_pr__res_high_po w=10 l=64.55
-xrf1n sumn tap0n vss sky130_fd_pr__res_high_po w=10.2 l=32.16
-xrf2n tap0n tap1n vss sky130_fd_pr__res_high_po w=12.5 l=25.16
-xrf3n tap1n tap2n vss sky130_fd_pr__res_high_po w=10 l=35.05
-xrf4n tap2n tap3n vss sky130_fd_pr__res_high_po w=10 l=64.55
+xrf1p sump tap0p vss sky130_fd_pr__res_high_po w=10.2 l=32.64
+xrf2p tap0p tap1p vss sky130_fd_pr__res_high_po w=12.5 l=25.19
+xrf3p tap1p tap2p vss sky130_fd_pr__res_high_po w=10 l=34.25
+xrf4p tap2p tap3p vss sky130_fd_pr__res_high_po w=10 l=61.3
+xrf1n sumn tap0n vss sky130_fd_pr__res_high_po w=10.2 l=32.64
+xrf2n tap0n tap1n vss sky130_fd_pr__res_high_po w=12.5 l=25.19
+xrf3n tap1n tap2n vss sky130_fd_pr__res_high_po w=10 l=34.25
+xrf4n tap2n tap3n vss sky130_fd_pr__res_high_po w=10 l=61.3
 
 * tap switches at the output end, where the common mode is 0.55 V
 * 0.6 V of overdrive at typical: about 20 ohm, 2% of the 0 dB Rf
