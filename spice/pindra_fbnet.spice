@@ -7,7 +7,7 @@ xrinn inn sumn vss sky130_fd_pr__res_high_po w=10 l=30
 
 * feedback strings from the summing node out to tap 3
 * Each segment is 10 um wide or more with at least 300 um2 of body for matching.
-* Taps sit at 1.068, 1.744, 2.906 and 5.01 Rin with the 20 ohm switch, which puts
+* Taps sit at 1.083, 1.760, 2.896 and 4.896 Rin with the 20 ohm switch, which puts
 * the steps near 4 dB with about 26 dB of open-loop gain left at 20 MHz.
 xrf1p sump tap0p vss sky130_fd_pr__res_high_po w=10.2 l=32.64
 xrf2p tap0p tap1p vss sky130_fd_pr__res_high_po w=12.5 l=25.19
