@@ -5,21 +5,23 @@ PYTHON ?= python3
 CONFIG := signoff/pindra.toml
 
 .DEFAULT_GOAL := typical
-include mk/logic.mk
+include mk/logic.mk mk/layout.mk mk/crossings.mk
 
 .PHONY: typical test pytest signoff gmid plots clean
 
-typical: cosim
+typical: cosim layout
 	$(SIGNOFF) sim $(CONFIG) cal --corner typical --samples 0
 	$(SIGNOFF) sim $(CONFIG) ac --corner typical
 	$(SIGNOFF) sim $(CONFIG) hd3 --corner typical
 
-test: cosim pytest signoff
+test: cosim layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+# the drawn core on its own, then the whole driver with that core extracted
+signoff: cosim layout
+	$(SIGNOFF) run signoff/pindra_amp.toml
 	$(SIGNOFF) run $(CONFIG)
 
 gmid:
@@ -29,5 +31,5 @@ gmid:
 plots:
 	$(PYTHON) scripts/plots.py
 
-clean: clean-cosim
+clean: clean-cosim clean-crossings
 	rm -rf build

@@ -18,16 +18,19 @@ xpor vbn rst_n vdd vss pindra_por
 xrsp outp loadp vss sky130_fd_pr__res_high_po w=40 l=4.9
 xrsn outn loadn vss sky130_fd_pr__res_high_po w=40 l=4.9
 
-* estimated wire loads between the blocks
-cwsp sumap vss 20f
-cwsn suman vss 20f
-cwxp xp vss 20f
-cwxn xn vss 20f
-cwop outp vss 60f
-cwon outn vss 60f
+* follower well junctions, from the drawn wells of pindra_amp
+* Magic gives each isolated p-well and deep n-well a linear area capacitance but no diode, so
+* the junctions stand here: p-well 451.34 um2 and 89.98 um, deep n-well 565.08 um2 and 99.58 um.
+xpwp foutp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=451.34 perim=89.98
+xpwn foutn vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=451.34 perim=89.98
+xdnp vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=565.08 perim=99.58
+xdnn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=565.08 perim=99.58
+
+* estimated wire loads from the series resistors to the pins
+* The nets of pindra_amp carry their extracted capacitance, which is larger on each of them
+* than the estimates it replaced (xp 384 fF against 20 fF).
 cwlp loadp vss 50f
 cwln loadn vss 50f
-cwcm vcmfb vss 30f
 .ends pindra_assembly
 
 .subckt pindra_analog inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n vdd vss

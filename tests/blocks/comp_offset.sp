@@ -1,10 +1,10 @@
 pindra_comp input offset over mismatch samples
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt_mm
-.include spice/pindra_comp.spice
-.param vdd=1.8 vcm=0.55
-.temp 27
-.option seed=11
+.param vcm=0.55
+
+* Mismatch is switched on here so that signoff refuses the bench without samples,
+* where all 20 copies would be the same. The kit's own setting follows and wins.
+.param mc_mm_switch=1
 .csparam vdd={vdd}
 
 * supply and clock

@@ -1,9 +1,6 @@
 pindra_comp decision time for a 1 mV input, 50 MHz clock
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include spice/pindra_comp.spice
-.param vdd=1.8 vcm=0.55 vid=1m
-.temp 27
+.param vcm=0.55 vid=1m
 .csparam vdd={vdd}
 
 * supply, clock and enable

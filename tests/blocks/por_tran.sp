@@ -1,9 +1,5 @@
 pindra_por supply ramps with and without the bias current
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include spice/pindra_por.spice
-.param vdd=1.8
-.temp 27
 .csparam vdd={vdd}
 .option method=gear
 

@@ -1,9 +1,6 @@
 pindra_trim code sweep with the gain nodes held at 1.1 V
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include spice/pindra_trim.spice
-.param vdd=1.8 vx=1.1
-.temp 27
+.param vx=1.1
 .csparam vdd={vdd}
 
 vsup vdd 0 {vdd}
@@ -72,11 +69,16 @@ let step = (idiff[63] - idiff[0])/63
 let step_ua = step*1e6
 let dnl = 0
 let inl = 0
+let least = (idiff[1] - idiff[0])/step
 let k = 0
 while k < 63
   let d = abs((idiff[k+1] - idiff[k])/step - 1)
   if d > dnl
     let dnl = d
+  end
+  let s = (idiff[k+1] - idiff[k])/step
+  if s < least
+    let least = s
   end
   let e = abs((idiff[k+1] - idiff[0])/step - (k+1))
   if e > inl
@@ -90,6 +92,7 @@ echo "iunit_ua = $&iunit_ua"
 echo "step_ua = $&step_ua"
 echo "dnl_lsb = $&dnl"
 echo "inl_lsb = $&inl"
+echo "min_step_lsb = $&least"
 echo "ihalf_ua = $&ihalf_ua"
 echo "compliance_pct = $&compliance"
 
