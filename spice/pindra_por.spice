@@ -19,9 +19,9 @@ xhys top dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * tap against vbn
 * xma and xmr are the same device, so the supply is good once the tap
-* passes vbn, which holds within 0.83 to 0.89 V over process and
-* temperature. The trip is then about 1.73 vbn rising, 1.44 to 1.54 V on a
-* 10 us ramp from tt, ss and ff at -40 and 85 C.
+* passes vbn, which holds within 0.83 to 0.90 V over process and
+* temperature. The trip is then about 1.73 vbn rising, 1.45 to 1.55 V on a
+* 10 us ramp over the corners and their crossings.
 xma pa tap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xmr
 xmr sup vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpd pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leaves xma 0.35 V at the trip at ss, -40 C
