@@ -17,15 +17,15 @@ CROSSINGS_CORNERS := slow slow_hot tt_hot_low ff_hot_low ff_cold_high ss_cold_hi
 
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(bench).$(corner)))
 CROSSINGS_OUTPUTS := $(CROSSINGS_RUNS:%=$(CROSSINGS_DIR)/%.out)
-CROSSINGS_TRACKED := spice/*.spice layout/pindra_amp.py benches/*.sp tests/blocks/*.sp signoff/pindra.toml \
+CROSSINGS_TRACKED := spice/*.spice layout/pindra_amp.py scripts/merge_fingers.py benches/*.sp tests/blocks/*.sp signoff/pindra.toml \
   signoff/pindra.limits.toml $(CROSSINGS_CONFIG)
 
 .PHONY: crossings crossings-runs crossings-table clean-crossings
 
 # Every run starts afresh, and the table is written whatever the runs gave.
-# The drawn core is simulated extracted, so its GDS is built first.
+# The drawn core is simulated extracted, so its netlist is built first.
 crossings:
-	$(MAKE) -f mk/layout.mk layout
+	$(MAKE) -f mk/layout.mk extract
 	rm -rf $(CROSSINGS_DIR)
 	mkdir -p $(CROSSINGS_DIR)
 	$(MAKE) -f $(CROSSINGS_MK) $(CROSSINGS_DIR)/circuit.start

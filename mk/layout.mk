@@ -15,3 +15,16 @@ $(LAYOUT_GDS): layout/pindra_amp.py
 # needs the klayout module, which $(PYTHON_EXE) has
 layout-png: $(LAYOUT_GDS)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)
+
+# Extraction of the drawn core with its fingers merged, which the system benches simulate
+SIGNOFF ?= signoff
+EXTRACTED := build/extracted/pindra_amp.spice
+MERGED := build/merged/pindra_amp.spice
+
+.PHONY: extract
+
+extract: $(MERGED)
+
+$(MERGED): $(LAYOUT_GDS) spice/pindra_amp.spice scripts/merge_fingers.py signoff/pindra_amp.toml
+	$(SIGNOFF) extract signoff/pindra_amp.toml pindra_amp
+	python3 scripts/merge_fingers.py $(EXTRACTED) $@

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs that `make typical` leaves in build/signoff."""
+"""Plots for the README from the runs that `make plots` leaves in build/signoff."""
 
 import argparse
 import sys
@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 SETTINGS_DB = [0, 4, 8, 12]
+CORNERS = ["typical", "slow", "slow_hot", "fast"]
 
 
 def read_columns(path):
@@ -26,20 +27,24 @@ def read_columns(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def closed_loop(run_dir, out):
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    for index, setting in enumerate(SETTINGS_DB):
-        columns = read_columns(run_dir / f"ac{index}.dat")
-        axes.semilogx(columns["frequency"], columns["gdb"], label=f"{setting} dB setting")
-    axes.set_xlim(1e6, 3e9)
-    axes.set_ylim(-20, 10)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain into the matched load (dB)")
-    axes.set_title(f"Closed-loop response, schematic, typical corner ({run_dir.name} run of ac)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+def closed_loop(bench_dir, out):
+    figure, panels = plt.subplots(2, 2, sharex=True, sharey=True, figsize=(7.2, 5.2))
+    for axes, corner in zip(panels.flat, CORNERS):
+        for index, setting in enumerate(SETTINGS_DB):
+            columns = read_columns(bench_dir / corner / f"ac{index}.dat")
+            axes.semilogx(columns["frequency"], columns["gdb"], label=f"{setting} dB")
+        axes.set_xlim(1e6, 3e9)
+        axes.set_ylim(-20, 10)
+        axes.set_title(corner, fontsize=9)
+        axes.grid(True, which="both", alpha=0.3)
+    for axes in panels[1]:
+        axes.set_xlabel("frequency (Hz)")
+    for axes in panels[:, 0]:
+        axes.set_ylabel("gain into load (dB)")
+    panels[0, 0].legend(fontsize=7, loc="lower left")
+    figure.suptitle("Closed-loop response, core extracted, runs of ac at each corner", fontsize=10)
     figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    figure.savefig(out, dpi=90)
 
 
 def calibration(run_dir, out, vdd):
@@ -57,7 +62,7 @@ def calibration(run_dir, out, vdd):
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
     bottom.legend(fontsize=8, loc="upper left")
-    top.set_title(f"Calibration transient, schematic, typical corner ({run_dir.name} run of cal)")
+    top.set_title(f"Calibration transient, core extracted ({run_dir.name} run of cal)")
     figure.tight_layout()
     figure.savefig(out, dpi=100)
 
@@ -71,7 +76,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
 
-    closed_loop(args.ac / "spec" / "ac" / "typical", args.out / "closed_loop_typical.png")
+    closed_loop(args.ac / "spec" / "ac", args.out / "closed_loop.png")
     calibration(args.cal / "spec" / "cal" / "typical", args.out / "calibration_typical.png", 1.8)
     return 0
 
