@@ -120,3 +120,15 @@ to 640 um and the followers from 400 to 600 um, which gives the loads 0.42 V of 
 0.27 V of Vdsat at slow_hot and an open-loop gain of 30 there. The taps were then reset
 against the new loop gain. The 0 dB gain is now -6.73 dB and the steps 3.96 to 3.97 dB at
 slow_hot, and supply power at typical is within 0.7 mW across the settings.
+
+Extracted core ten times slower to simulate
+-------------------------------------------
+
+With the drawn core in place, ``hd3`` took 220 to 370 s a corner and calibration runs passed
+10 minutes, against 22 s and about 3 minutes on the schematic, so ``signoff run`` could not
+finish inside CI's time. Magic extracts every finger as its own transistor, which turned the
+core's 17 devices into 452 BSIM4 instances. ``scripts/merge_fingers.py`` now merges fingers
+that share model, gate, bulk, length, width and the same two diffusion nets into one device
+with ``nf`` fingers, summing the junction areas and perimeters, and keeps every extracted
+capacitor. signoff checks that the merged netlist still matches the schematic and holds
+Magic's capacitance. ``hd3`` at typical gave -61.42 dBc merged against -61.45 dBc unmerged.
