@@ -60,6 +60,7 @@ def calibration(run_dir, out, vdd):
     bottom.plot(time_us, columns["v(xdut.cal)"] / vdd * 63, linewidth=0.8, label="cal (scaled)")
     bottom.set_ylabel("code")
     bottom.set_xlabel("time (us)")
+    bottom.set_xlim(time_us[0], 7.4)
     bottom.grid(alpha=0.3)
     bottom.legend(fontsize=8, loc="upper left")
     top.set_title(f"Calibration transient, core extracted ({run_dir.name} run of cal)")
