@@ -31,13 +31,22 @@ cln loadn 0 1p
 
 .csparam vsupply={vdd}
 
+* The kit's well diodes beside the core hold an inner node behind a series resistance so small
+* that its time constant is far below a picosecond. The pure trapezoidal rule leaves such a node
+* ringing from point to point, so some runs held 15 ps steps and passed 10 minutes. xmu 0.4
+* damps it. trtol goes back to SPICE's 7, where XSPICE would lower it to 1 for the logic's
+* bridges. At typical these settings moved the gain by 0.005 dB and the power by 0.12 mW, and a
+* run takes about 75 s instead of 234 s.
+.option xmu=0.4
+
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save loadp loadn inp inn ready vdd#branch xdut.cal xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5
 
-tran 50p 7.95u 3u
+tran 200p 7.95u 3u
 let vload = v(loadp) - v(loadn)
 let vin = v(inp) - v(inn)
 let half = vsupply / 2

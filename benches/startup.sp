@@ -25,11 +25,15 @@ cln loadn 0 1p
 
 .csparam vsupply={vdd}
 
+* integration settings of the cal bench, which damp the ringing of the well diodes' inner nodes
+.option xmu=0.4
+
 .control
 set num_threads=1
+set xtrtol=7
 save loadp loadn ready
 
-tran 100p 16.5u 5u
+tran 200p 16.5u 5u
 let half = vsupply / 2
 meas tran ready_at_end find v(ready) at=16.4u
 if ready_at_end lt half

@@ -132,3 +132,38 @@ that share model, gate, bulk, length, width and the same two diffusion nets into
 with ``nf`` fingers, summing the junction areas and perimeters, and keeps every extracted
 capacitor. signoff checks that the merged netlist still matches the schematic and holds
 Magic's capacitance. ``hd3`` at typical gave -61.42 dBc merged against -61.45 dBc unmerged.
+
+Power-on detector missing its trip at the slow corner
+-----------------------------------------------------
+
+In the full run with the core extracted, sample 7 of the trimmed-offset runs at ss, 1.62 V
+and -40 C never released reset, so calibration did not start and the bench stopped at 6.4 us.
+The detector compares a tap at 0.58 of the supply with vbn through a pair of w=0.5, l=8
+nfet_01v8 devices. Their tap then sat 51 mV above vbn at 1.62 V, but the pair and its PMOS
+mirror had a larger offset. 24 mismatched copies at ss and -40 C on a 10 us ramp tripped at
+1.47 to 1.62 V (1.545 V mean, 40 mV sigma), which left the supply at its lowest only two sigma
+above the trip.
+
+The tap moved down the string to 0.62 of the supply (0.70 once tripped, for hysteresis), the
+pair grew to w=2, l=8 and the mirror to w=4, l=1. The same 24 copies now trip at 1.44 to
+1.49 V (13 mV sigma), and ``por_tran`` gives 1.37 to 1.47 V over the corners and their
+crossings, 0.15 V below the lowest supply.
+
+Calibration runs passing their time limit
+-----------------------------------------
+
+Once the follower well junctions stood beside the core, the full run stopped the ``cal`` run at
+slow_hot after 10 minutes, while the other corners took about 4 minutes. Each kit diode puts a
+series resistance that its model scales to almost nothing in front of its junction (169 fF for
+each p-well at the slow corner), an inner node with a time constant far below a picosecond.
+The trapezoidal rule does not damp a pole that fast, so the node rang from one time point to
+the next, the step fell from the 50 ps print step to 15 ps and one
+point in ten was rejected. It struck some corners and mismatch samples and not others: with
+trtol at 7 alone, sample 4 of the slow corner at -40 C still stalled, and Gear integration
+stalled the slow corner itself. Removing the diodes or running Gear cured that sample, which
+located the cause. The ``cal`` and ``startup`` benches now set ``xmu=0.4``, which damps the
+trapezoidal rule, with trtol back at 7 (``set xtrtol=7``, where XSPICE lowers it to 1) and a
+200 ps print step. The slow corner and that sample both ran in 75 s and matched the Gear run
+within 4 uV of offset. In the next full run the 19 ``cal`` runs took 65 to 265 s each and the
+six ``startup`` runs 150 to 490 s, and the typical gain and power moved by 0.005 dB and 0.12 mW
+against the old settings.

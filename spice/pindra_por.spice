@@ -2,30 +2,32 @@
 
 .subckt pindra_por vbn rst_n vdd vss
 
-* divider, tap at 0.6 of the supply
-xrh vdd top vss sky130_fd_pr__res_high_po w=0.35 l=10 $ 11 kohm, about 35 mV of hysteresis once shorted
+* divider, tap at 0.62 of the supply, 0.70 once tripped
+xrh vdd top vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 55 kohm, shorted once tripped for hysteresis
 xr0 top d1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ ten equal 41 kohm segments: 4.4 uA at 1.8 V
 xr1 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xr2 d2 d3 vss sky130_fd_pr__res_high_po w=0.35 l=40
-xr3 d3 tap vss sky130_fd_pr__res_high_po w=0.35 l=40
-xr4 tap d4 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xr2 d2 tap vss sky130_fd_pr__res_high_po w=0.35 l=40
+xr3 tap d3 vss sky130_fd_pr__res_high_po w=0.35 l=40
+xr4 d3 d4 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr5 d4 d5 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr6 d5 d6 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr7 d6 d7 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr8 d7 d8 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr9 d8 vss vss sky130_fd_pr__res_high_po w=0.35 l=40
-xct top tap sky130_fd_pr__cap_mim_m3_1 w=5.66 l=5.66 $ 64 fF, 3/2 of the tap load, so the tap keeps its ratio on a 200 ns ramp
+xct top tap sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07 $ 100 fF, so the tap lags a 200 ns ramp by about 0.15 V of supply
 xhys top dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap against vbn
 * xma and xmr are the same device, so the supply is good once the tap
 * passes vbn, which holds within 0.83 to 0.90 V over process and
-* temperature. The trip is then about 1.73 vbn rising, 1.45 to 1.55 V on a
-* 10 us ramp over the corners and their crossings.
-xma pa tap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xmr
-xmr sup vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpd pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ leaves xma 0.35 V at the trip at ss, -40 C
-xpo sup pa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* temperature. The trip is then about 1.63 vbn rising, 1.37 to 1.47 V on a
+* 10 us ramp over the corners and their crossings, with 76 to 121 mV of
+* hysteresis. At 16 um2 a device the trip spreads by about 13 mV (one sigma
+* at ss, -40 C); at 4 um2 it spread by 40 mV and could pass 1.62 V.
+xma pa tap vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xmr
+xmr sup vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpd pa pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um2, so the mirror adds little to the spread
+xpo sup pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bias present
 xrc0 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 1 Mohm in five segments

@@ -22,7 +22,7 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 
 | Block | File | Contents |
 |---|---|---|
-| pindra_amp | `spice/pindra_amp.spice` | input pair, PMOS loads, tail resistor, compensation caps, followers and their sinks |
+| pindra_amp | `spice/pindra_amp.spice` | input pair, PMOS loads, tail resistor string switched by the gain setting (sel0 to sel2), compensation caps, followers and their sinks; drawn in `layout/pindra_amp.py` |
 | pindra_cmfb | `spice/pindra_cmfb.spice` | output common-mode sense and error amplifier on the load gates |
 | pindra_fbnet | `spice/pindra_fbnet.spice` | Rin, tapped Rf strings, tap switches, calibration short |
 | pindra_trim | `spice/pindra_trim.spice` | 6-bit current-steering trim DAC with a half-LSB cell |
@@ -30,49 +30,77 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 | pindra_bias | `spice/pindra_bias.spice` | bias mirror reference and output common-mode reference |
 | pindra_por | `spice/pindra_por.spice` | power-on detector |
 | pindra_ctrl | `rtl/pindra_ctrl.sv` | power-up wait, SAR, gain decode, comparator enable |
-| pindra_analog | `spice/pindra_analog.spice` | every analog block, the series resistors, estimated wire loads |
+| pindra_analog | `spice/pindra_analog.spice` | every analog block as `pindra_assembly`, whose loop can be opened by the loop benches, with the series resistors, the follower well junctions and the estimated loads of the wires outside the core |
 | pindra | `spice/pindra.spice` | pindra_analog with the logic in d_cosim, bridges and kit buffers |
 
-## Results at the typical corner
+## Results
 
-Every figure below is from the schematic (estimated wire loads, no layout yet), simulated by
-`signoff run signoff/pindra.toml` in ngspice 45 at tt, 1.8 V and 27 C unless the row says
-otherwise. The bench that made each figure is named in the last column.
+Every figure below comes from `signoff run signoff/pindra.toml` in ngspice 45, with the drawn
+core `pindra_amp` simulated from its Magic extraction (capacitance only, fingers merged) and
+every other block as its schematic. Each figure is the worst of the four locked corners:
+typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast
+(ff, 1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at fast.
+The margin is the distance from the worst figure to the nearest limit.
 
-| Figure | Typical | Limit | Bench |
-|---|---|---|---|
-| Gain into the matched load at 20 MHz, 0 dB, after calibration | -5.97 dB | -6.5 to -5.5 dB | cal |
-| Closed-loop -3 dB bandwidth, 0 dB | 639 MHz | at least 300 MHz | ac |
-| Bandwidth at 4, 8 and 12 dB | 520, 390, 270 MHz | | ac |
-| Gain steps at 20 MHz | 4.05 to 4.15 dB | 4 +- 0.5 dB | ac |
-| Loop phase margin, 0 dB (Middlebrook) | 60.3 deg | at least 50 deg | loop |
-| Loop unity-gain frequency, 0 dB | 378 MHz | | loop |
-| Loop gain at 20 and 60 MHz | 22.7 dB, 16.6 dB | | loop |
-| Common-mode loop phase margin | 76.3 deg | at least 45 deg | cmloop |
-| HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -53.2 dBc | at most -40 dBc | hd3 |
-| Supply power after calibration | 22.4 mW | at most 28 mW | cal |
-| Trim code with no mismatch | 31 of 63 | | cal |
-| Output common mode after the ramp | 542 mV (538 to 543 mV over corners) | 525 to 575 mV | startup |
-| Trimmed offset after a 10 us ramp, slow corner, 2 samples | 0.13 to 0.43 mV | within 3 mV | startup |
-| Common-mode settling after a 10 us ramp | settled before the ramp ends | at most 1000 ns | startup |
+| Figure | Worst | At | Limit | Margin | Bench |
+|---|---|---|---|---|---|
+| Gain into the matched load at 20 MHz, 0 dB, after calibration, typical | -5.84 dB | typical | -6.5 to -5.5 dB | 0.34 dB | cal |
+| Gain into the matched load at 20 MHz, 0 dB, after calibration | -6.73 dB (-6.73 to -5.34) | slow_hot | -7 to -5 dB | 0.27 dB | cal |
+| Closed-loop -3 dB bandwidth, 0 dB | 433 MHz (433 to 611) | slow_hot | at least 300 MHz | 133 MHz | ac |
+| Loop phase margin, 0 dB (Middlebrook) | 61.9 deg (61.9 to 63.6) | typical | at least 50 deg | 11.9 deg | loop |
+| Gain steps at 20 MHz | 3.95 to 4.09 dB | typical | 4 +- 0.5 dB | 0.41 dB | ac |
+| HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -51.5 dBc (-65.1 to -51.5) | slow_hot | at most -40 dBc | 11.5 dB | hd3 |
+| Trimmed offset at the load, slow corner, -40 and 85 C, 8 samples each | -0.43 to 0.45 mV | slow, -40 C | within 3 mV | 2.55 mV | cal |
+| Trim code distance from either end, same runs | 24 codes (24 to 31) | slow, -40 C | at least 1 | 23 codes | cal |
+| Supply power after calibration, worst setting, typical | 22.56 mW (21.97 to 22.56) | typical, 12 dB | at most 28 mW | 5.44 mW | cal |
+| Common-mode loop phase margin | 82.1 deg (82.1 to 86.5) | typical | at least 45 deg | 37.1 deg | cmloop |
+| Common-mode settling after a 10 us ramp | settled before the ramp ends | every corner | at most 1000 ns | 1000 ns | startup |
+| Output common mode after the ramp | 543.4 mV (543.4 to 545.7) | fast | 525 to 575 mV | 18.4 mV | startup |
+| Trimmed offset after a 10 us ramp, slow corner, 2 samples | -0.05 to 0.45 mV | slow | within 3 mV | 2.55 mV | startup |
 
-The trimmed offset is judged at the slow corner (ss, 1.62 V) at -40 and 85 C over 8
-fixed-seed mismatch samples. In that run of `cal` the untrimmed offset at the load was -1.98
-to 0.86 mV and the trimmed offset -0.29 to 0.43 mV, with every code at least 22 away from
-either end. The same run met every row of the specification on transistors at the slow
-(ss, 1.62 V, -40 C) and fast (ff, 1.98 V, 85 C) corners as well; the worst figures were
--6.74 dB of gain and 3.74 dB of step at slow, and 60.3 deg of phase margin at typical.
+The core alone, in `signoff run signoff/pindra_amp.toml`, has an open-loop gain at 20 MHz of
+26.87 dB at slow_hot (29.60 dB at typical) into its real loads, against the block's own limit
+of 24 dB. The trimmed-offset rows use 8 fixed-seed mismatch samples at the slow corner at
+-40 C and at 85 C. In those runs the untrimmed offset at the load was -1.78 to 0.89 mV and the
+trimmed offset -0.43 to 0.45 mV, and every final code was at least 24 codes from either end.
 
-![Closed-loop response](doc/closed_loop_typical.png)
+![Closed-loop response at each corner](doc/closed_loop.png)
 
 ![Calibration transient](doc/calibration_typical.png)
 
-The two plots are written by `scripts/plots.py` from the runs that `make` leaves in `build/`.
+`make plots` draws both plots with `scripts/plots.py`, the closed-loop response from the `ac`
+runs at the four corners and the calibration transient from the `cal` run at typical, both
+with the core extracted.
+
+Each block's shortest bench was also run once at the crossings of the specification's ranges
+(fast transistors at the low supply, slow and cold at the high supply, passives against
+transistors, 85 C at 1.62 V). `doc/crossings.rst` records every run with its command, corner,
+figures and result.
+
+## Layout
+
+![Layout of pindra_amp](doc/pindra_amp_layout.png)
+
+`layout/pindra_amp.py` draws the amplifier core with gdstk, and `make layout` writes
+`build/gds/pindra_amp.gds`. The input pair is a common-centroid ABBA row with a dummy at each
+end, the PMOS loads are four interdigitated rows, the tail is a res_high_po string with its
+gain-setting switches, and each follower sits in its own p-well over deep n-well inside its
+own ring, with its body strapped to its source in metal. The cell is 151.00 by 90.97 um
+(13,737 um2). `signoff run signoff/pindra_amp.toml` reports zero DRC errors in KLayout and in
+Magic (antenna rules are not run), an LVS match in netgen, and the open-loop gain above.
+
+Magic extracts each finger as its own transistor, which made the system benches about ten
+times slower. `scripts/merge_fingers.py` merges parallel fingers into one multi-finger device
+and keeps every extracted capacitor, and the system benches simulate that netlist
+(`make extract`). Magic does not extract the junctions of the isolated wells, so
+`pindra_analog` carries them beside the core, with the areas and perimeters of the drawn
+wells: p-well to deep n-well 451.34 um2 and 89.98 um a follower, deep n-well to substrate
+565.08 um2 and 99.58 um.
 
 ## Power-up
 
-The power-on detector holds the logic in reset until the supply passes 1.44 to 1.54 V (over
-tt, ss and ff at -40 and 85 C) and the bench current is present. The logic then waits 256
+The power-on detector holds the logic in reset until the supply passes 1.37 to 1.47 V (over
+the corners and their crossings, on a 10 us ramp) and the bench current is present. The logic then waits 256
 clocks (5.12 us at 50 MHz), which outlasts a supply ramp of up to 10 us from 0 V, so the
 search always runs at the final supply. Calibration itself takes 28 clocks: the 0 dB tap is
 selected whatever the gain pins say, the summing nodes are shorted, and six SAR decisions
@@ -95,12 +123,23 @@ The project needs the sign-off command `signoff`, installed on this machine with
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim, then runs calibration, AC and HD3 at the typical corner and prints their figures |
-| `make test` | what CI runs: the build, the pytest tests and `signoff run signoff/pindra.toml` |
+| `make` | builds the logic for d_cosim, draws and extracts the core, then runs calibration, AC and HD3 at the typical corner and prints their figures |
+| `make test` | what CI runs: the build, the layout, the pytest tests, `signoff run signoff/pindra_amp.toml` and `signoff run signoff/pindra.toml` |
+| `make layout` | writes `build/gds/pindra_amp.gds` from `layout/pindra_amp.py` |
+| `make layout-png` | redraws `doc/pindra_amp_layout.png` from the GDS with KLayout's Python module |
+| `make extract` | extracts the core with Magic through `signoff extract` and merges its fingers into `build/merged/pindra_amp.spice` |
+| `make crossings` | runs the block benches at the crossings and rewrites `doc/crossings.rst` (outside CI, about 20 CPU minutes) |
 | `make gmid` | writes the gm/ID tables to `build/gmid/` |
-| `make plots` | redraws the two plots in `doc/` from the runs of `make` (needs matplotlib) |
+| `make plots` | runs `ac` at the four corners and redraws the plots in `doc/` (needs matplotlib) |
 
-Block testbenches for the comparator, DAC and power-on detector are in `tests/blocks/` and run with `ngspice -b` from the project root.
+The block testbenches for the comparator, DAC, detector and bias are in `tests/blocks/`. They
+run through the crossings configuration, for example
+`signoff sim crossings/pindra_crossings.toml por_tran --corner slow`.
+
+CI (`.ci/run`) installs what the project uses, builds the logic and the layout from source,
+runs the pytest tests and `make signoff`. In the full run of `signoff run signoff/pindra.toml`
+made for these results, the whole configuration took 11 min 58 s of wall time and 57 CPU
+minutes on 8 cores, with the 19 calibration runs at 65 to 265 s each.
 
 ## Documents
 
