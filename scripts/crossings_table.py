@@ -60,7 +60,7 @@ EXPECTATIONS = {
         Expectation("rst_peak_nobias_v", maximum=0.1, per_vdd=True, about="rst_n low with no bias current"),
     ],
     "bias_op": [
-        Expectation("vbn_v", minimum=0.75, maximum=0.92, about="detector trip of about 1.73 vbn within 1.3 to 1.6 V"),
+        Expectation("vbn_v", minimum=0.75, maximum=0.92, about="detector trip of about 1.63 vbn within 1.3 to 1.6 V"),
         Expectation("vcmref_mv", minimum=525, maximum=575, about="vcmref within the output common-mode band"),
     ],
 }
