@@ -5,9 +5,9 @@ PYTHON ?= python3
 CONFIG := signoff/pindra.toml
 
 .DEFAULT_GOAL := typical
-include mk/logic.mk mk/layout.mk mk/crossings.mk
+include mk/logic.mk mk/layout.mk mk/crossings.mk mk/verify.mk
 
-.PHONY: typical test pytest signoff gmid plots clean
+.PHONY: typical test pytest signoff gmid plots datasheet clean
 
 typical: cosim extract
 	$(SIGNOFF) sim $(CONFIG) cal --corner typical --samples 0
@@ -27,10 +27,22 @@ signoff: cosim extract
 gmid:
 	$(PYTHON) scripts/gmid.py
 
-# needs matplotlib, and the cal run that `make` leaves in build/
+# needs matplotlib; the calibration and offset plots read the whole run that `make signoff` leaves
 plots: cosim extract
 	$(SIGNOFF) sim $(CONFIG) ac --corner typical,slow,slow_hot,fast
-	$(PYTHON) scripts/plots.py
+	$(SIGNOFF) sim $(CONFIG) loop --corner typical,slow,slow_hot,fast
+	$(SIGNOFF) sim $(CONFIG) hd3 --corner typical,slow,slow_hot,fast
+	$(SIGNOFF) sim $(CONFIG) noise --corner typical,slow,slow_hot,fast
+	$(PYTHON) scripts/plots.py ac build/signoff/pindra.sim.ac
+	$(PYTHON) scripts/plots.py cal build/signoff/pindra
+	$(PYTHON) scripts/plots.py loop build/signoff/pindra.sim.loop
+	$(PYTHON) scripts/plots.py hd3 build/signoff/pindra.sim.hd3
+	$(PYTHON) scripts/plots.py noise build/signoff/pindra.sim.noise
+	$(PYTHON) scripts/plots.py offset build/signoff/pindra
+
+# the results table of doc/datasheet.rst, from the whole run that `make signoff` leaves
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py build/signoff/pindra/spec/values.csv --config $(CONFIG) --out doc/datasheet.rst
 
 clean: clean-cosim clean-crossings
 	rm -rf build

@@ -1,0 +1,534 @@
+"""Pindra model: closed-loop gain, offset before and after trim, and thermal noise.
+
+We describe the driver per side of the differential half circuit. The forward path
+(pair, loads, follower) is the open-loop gain A(f) measured with its real loads. The
+feedback network is Rin, the selected Rf and the tap switch, with the summing-node
+admittance Ys(f) of the pair's gate and the network's own capacitance. The gain is taken
+from the input pins, so the source does not enter it.
+
+Records too long for CI use this model, not the transistors: the trimmed offset over many
+power-ups (calibration_yield, with every unit of the trim DAC and the comparator drawn
+afresh) and the trim DAC's step at every code. Every parameter comes from the block runs
+that scripts/model_bench.py makes at the corner. A missing or garbled parameter is an error.
+"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+SETTINGS_DB = (0, 4, 8, 12)
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 50.0
+TRIM_BITS = 6
+
+# excess noise factor of the short-channel devices, an estimate: the kit's models give no
+# channel-noise figure that the block runs read back
+GAMMA = 1.0
+
+# res_high_po contact head, from the kit's resistor model: 345.8 ohm um / (w + 0.16)
+HEAD_OHM_UM = 345.8
+HEAD_WIDTH_UM = 0.16
+
+
+class ParameterError(Exception):
+    pass
+
+
+# parameter file
+
+def _number(mapping, key, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise ParameterError(f"{where}: no {key}")
+    value = mapping[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParameterError(f"{where}.{key}: {value!r} is not a finite number")
+    return float(value)
+
+
+def _positive(mapping, key, where):
+    value = _number(mapping, key, where)
+    if value <= 0:
+        raise ParameterError(f"{where}.{key}: {value} is not positive")
+    return value
+
+
+def _array(mapping, key, where, length=None):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise ParameterError(f"{where}: no {key}")
+    value = mapping[key]
+    if not isinstance(value, list) or not value:
+        raise ParameterError(f"{where}.{key}: not a list of numbers")
+    if any(isinstance(item, bool) or not isinstance(item, (int, float)) for item in value):
+        raise ParameterError(f"{where}.{key}: not a list of numbers")
+    array = np.array(value, dtype=float)
+    if not np.all(np.isfinite(array)):
+        raise ParameterError(f"{where}.{key}: holds nan or inf")
+    if length is not None and len(array) != length:
+        raise ParameterError(f"{where}.{key}: {len(array)} values, expected {length}")
+    return array
+
+
+def _section(mapping, key, where):
+    if not isinstance(mapping, dict) or not isinstance(mapping.get(key), dict):
+        raise ParameterError(f"{where}: no section {key}")
+    return mapping[key]
+
+
+def load_parameters(path):
+    """The parameter file written by the model bench, checked and converted."""
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such file")
+    try:
+        raw = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(f"{path}: not JSON ({error})") from None
+    where = path.name
+
+    parameters = {
+        "temp_c": _number(raw, "temp_c", where),
+        "input_common_mode_v": _positive(raw, "input_common_mode_v", where),
+    }
+    load = _section(raw, "load", where)
+    parameters["load"] = {"differential_ohm": _positive(load, "differential_ohm", f"{where}.load")}
+
+    devices = _section(raw, "devices", where)
+    parameters["devices"] = {}
+    for role in ("pair", "load", "follower", "sink"):
+        device = _section(devices, role, f"{where}.devices")
+        parameters["devices"][role] = {key: _positive(device, key, f"{where}.devices.{role}")
+                                       for key in ("w_um", "l_um")}
+
+    mismatch = _section(raw, "kit_mismatch", where)
+    parameters["kit_mismatch"] = {key: _positive(mismatch, key, f"{where}.kit_mismatch")
+                                  for key in ("avt_nfet_01v8_lvt_v_um", "avt_pfet_01v8_lvt_v_um",
+                                              "avt_nfet_01v8_v_um", "res_body_um", "res_head_um_half")}
+
+    resistors = _section(raw, "network_resistors", where)
+    parameters["network_resistors"] = {}
+    for name in ("in", "f1"):
+        size = _section(resistors, name, f"{where}.network_resistors")
+        parameters["network_resistors"][name] = {key: _positive(size, key, f"{where}.network_resistors.{name}")
+                                                  for key in ("w", "l")}
+
+    settings = raw.get("settings")
+    if not isinstance(settings, list) or len(settings) != len(SETTINGS_DB):
+        raise ParameterError(f"{where}: settings must list {len(SETTINGS_DB)} gain settings")
+    parameters["settings"] = []
+    for index, setting in enumerate(settings):
+        at = f"{where}.settings[{index}]"
+        if _number(setting, "setting_db", at) != SETTINGS_DB[index]:
+            raise ParameterError(f"{at}: setting_db is not {SETTINGS_DB[index]}")
+        frequency = _array(setting, "frequency_hz", at)
+        if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+            raise ParameterError(f"{at}.frequency_hz: not positive and increasing")
+        count = len(frequency)
+        entry = {"frequency_hz": frequency}
+        for key in ("rin_ohm", "rf_ohm", "rswitch_ohm", "summing_node_v", "gm_pair_s", "gm_load_s",
+                    "gm_follower_s", "gm_sink_s"):
+            entry[key] = _positive(setting, key, at)
+        for name in ("open_loop", "load_transfer"):
+            entry[name] = _array(setting, f"{name}_re", at, count) + 1j * _array(setting, f"{name}_im", at, count)
+        for name in ("pair_admittance", "network_admittance", "feedback_admittance", "input_admittance"):
+            entry[name] = (_array(setting, f"{name}_re_s", at, count)
+                           + 1j * _array(setting, f"{name}_im_s", at, count))
+        parameters["settings"].append(entry)
+
+    trim = _section(raw, "trim", where)
+    parameters["trim"] = {key: _number(trim, key, f"{where}.trim")
+                          for key in ("unit_current_a", "half_current_a", "unit_gm_over_id", "step_load_v",
+                                      "step_cal_v", "mid_code_load_v", "mid_code_cal_v")}
+    for key in ("unit_current_a", "half_current_a", "unit_gm_over_id"):
+        if parameters["trim"][key] <= 0:
+            raise ParameterError(f"{where}.trim.{key}: not positive")
+
+    calibration = _section(raw, "calibration", where)
+    parameters["calibration"] = {key: _number(calibration, key, f"{where}.calibration")
+                                 for key in ("offset_gain_load", "offset_gain_out", "calibration_gain")}
+
+    comparator = _section(raw, "comparator", where)
+    parameters["comparator"] = {"offset_mean_v": _number(comparator, "offset_mean_v", f"{where}.comparator"),
+                                "offset_sigma_v": _positive(comparator, "offset_sigma_v", f"{where}.comparator")}
+    return parameters
+
+
+# closed-loop gain
+
+def one_pole(frequency, a0, pole_hz):
+    """A(f) = A0 / (1 + j f/fp)."""
+    return a0 / (1 + 1j * np.asarray(frequency) / pole_hz)
+
+
+def two_pole(frequency, a0, pole1_hz, pole2_hz):
+    """A(f) = A0 / ((1 + j f/f1)(1 + j f/f2))."""
+    f = np.asarray(frequency)
+    return a0 / ((1 + 1j * f / pole1_hz) * (1 + 1j * f / pole2_hz))
+
+
+def ideal_gain(rin, rf, rswitch):
+    """Rf/Rin of the selected tap, switch included."""
+    return (rf + rswitch) / rin
+
+
+def feedback_factor(yin, yf, ysum):
+    """beta = Yf / (Yin + Yf + Ys) at the summing node."""
+    return yf / (yin + yf + ysum)
+
+
+def closed_loop_gain(a, yin, yf, ysum):
+    """Input pins to follower outputs: G = -(Yin/Yf) T/(1 + T), with T = A beta.
+
+    At low frequency Yin = 1/Rin and Yf = 1/(Rf + Rsw), so G tends to -(Rf + Rsw)/Rin.
+    """
+    loop = a * feedback_factor(yin, yf, ysum)
+    return -(yin / yf) * loop / (1 + loop)
+
+
+def load_transfer(frequency, rseries, rload, cload):
+    """Follower output to load: ZL/(Rs + ZL), ZL = RL/2 parallel with CL, per side."""
+    half = rload / 2
+    zload = half / (1 + 2j * math.pi * np.asarray(frequency) * half * cload)
+    return zload / (rseries + zload)
+
+
+def bandwidth(frequency, gain):
+    """-3 dB frequency against the gain at the lowest frequency, interpolated in log f."""
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    limit = magnitude_db[0] - 3.0
+    below = np.flatnonzero(magnitude_db < limit)
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError("the gain does not fall through -3 dB inside the sweep")
+    i = below[0]
+    fraction = (magnitude_db[i - 1] - limit) / (magnitude_db[i - 1] - magnitude_db[i])
+    return 10 ** (math.log10(frequency[i - 1]) + fraction * math.log10(frequency[i] / frequency[i - 1]))
+
+
+def _interpolate(frequency, values, at):
+    """Complex response at the frequencies asked for, linear in log f."""
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if np.any(at < frequency[0]) or np.any(at > frequency[-1]):
+        raise ValueError(f"frequency outside the measured {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    x = np.log10(frequency)
+    return np.interp(np.log10(at), x, values.real) + 1j * np.interp(np.log10(at), x, values.imag)
+
+
+def series_resistance(parameters, index):
+    """Rs from the load transfer at the lowest frequency, where CL does not count."""
+    setting = parameters["settings"][index]
+    h0 = setting["load_transfer"][0].real
+    return parameters["load"]["differential_ohm"] / 2 * (1 / h0 - 1)
+
+
+def load_capacitance(parameters, index, at=100e6):
+    """CL per side from the load transfer at f: H = ZL/(Rs + ZL) gives 1/ZL = (1 - H)/(Rs H).
+
+    It holds the bench's 1 pF, the wire load and the pins' own capacitance.
+    """
+    setting = parameters["settings"][index]
+    h = _interpolate(setting["frequency_hz"], setting["load_transfer"], at)[0]
+    rseries = series_resistance(parameters, index)
+    admittance = (1 - h) / (rseries * h)
+    return admittance.imag / (2 * math.pi * at)
+
+
+def network_admittances(parameters, index, frequency):
+    """Yin and Yf as transfer admittances into the summing node, and the network's own Ys.
+
+    The Rf string carries its poly capacitance along its length, so at 12 dB Yf is no
+    longer 1/(Rf + Rsw) at 100 MHz. Ys holds what the node sees beyond Yin and Yf.
+    """
+    setting = parameters["settings"][index]
+    f = setting["frequency_hz"]
+    yin = _interpolate(f, setting["input_admittance"], frequency)
+    yf = _interpolate(f, setting["feedback_admittance"], frequency)
+    ynode = _interpolate(f, setting["network_admittance"], frequency)
+    return yin, yf, ynode - yin - yf
+
+
+def summing_admittance(parameters, index, frequency):
+    """Ys = Ypair(f) + the network's own admittance.
+
+    The pair's gate admittance is taken as measured, because its Miller part (Cgd times a
+    first-stage gain that lags) carries a conductance near 1/Rin at 100 MHz.
+    """
+    setting = parameters["settings"][index]
+    return (_interpolate(setting["frequency_hz"], setting["pair_admittance"], frequency)
+            + network_admittances(parameters, index, frequency)[2])
+
+
+def summing_capacitance(parameters, index, at=100e6):
+    """Effective capacitance at the summing node, Im(Ys)/w."""
+    return summing_admittance(parameters, index, [at])[0].imag / (2 * math.pi * at)
+
+
+def gain_at_pins(parameters, index, frequency):
+    """Closed-loop gain from the input pins to the follower outputs."""
+    setting = parameters["settings"][index]
+    a = _interpolate(setting["frequency_hz"], setting["open_loop"], frequency)
+    yin, yf, _ = network_admittances(parameters, index, frequency)
+    return closed_loop_gain(a, yin, yf, summing_admittance(parameters, index, frequency))
+
+
+def gain_at_load(parameters, index, frequency):
+    """Closed-loop gain from the input pins to the matched load."""
+    return gain_at_pins(parameters, index, frequency) * load_transfer(
+        frequency, series_resistance(parameters, index), parameters["load"]["differential_ohm"],
+        load_capacitance(parameters, index))
+
+
+def gain_error_db(parameters, index, frequency):
+    """Gain at the follower outputs against the ideal Rf/Rin, in dB."""
+    setting = parameters["settings"][index]
+    ideal = ideal_gain(setting["rin_ohm"], setting["rf_ohm"], setting["rswitch_ohm"])
+    return 20 * np.log10(np.abs(gain_at_pins(parameters, index, frequency)) / ideal)
+
+
+def closed_loop_bandwidth(parameters, index):
+    frequency = parameters["settings"][index]["frequency_hz"]
+    return bandwidth(frequency, gain_at_load(parameters, index, frequency))
+
+
+def pole_fit(parameters, index, at=100e6):
+    """A0, the dominant pole from |A| = A0/sqrt(2), and a second pole from the phase at f."""
+    setting = parameters["settings"][index]
+    frequency, a = setting["frequency_hz"], setting["open_loop"]
+    a0 = abs(a[0])
+    pole1 = bandwidth(frequency, a)
+    excess = -np.angle(_interpolate(frequency, a, at)[0]) - math.atan(at / pole1)
+    pole2 = at / math.tan(excess) if excess > 0 else math.inf
+    return a0, pole1, pole2
+
+
+# offset
+
+def pelgrom_sigma(avt, w, l):
+    """sigma(Vt) of one device: AVt / sqrt(W L)."""
+    return avt / math.sqrt(w * l)
+
+
+def input_offset_sigma(parameters, index=0):
+    """Offset at the pair's gates from the pair and the loads: both devices of each count."""
+    devices, kit, setting = parameters["devices"], parameters["kit_mismatch"], parameters["settings"][index]
+    pair = pelgrom_sigma(kit["avt_nfet_01v8_lvt_v_um"], devices["pair"]["w_um"], devices["pair"]["l_um"])
+    load = pelgrom_sigma(kit["avt_pfet_01v8_lvt_v_um"], devices["load"]["w_um"], devices["load"]["l_um"])
+    ratio = setting["gm_load_s"] / setting["gm_pair_s"]
+    return math.sqrt(2) * math.hypot(pair, ratio * load)
+
+
+def noise_gain(parameters, index=0):
+    """1 + (Rf + Rsw)/(Rin + Rs): the pins are not held, so the source counts here."""
+    setting = parameters["settings"][index]
+    return 1 + (setting["rf_ohm"] + setting["rswitch_ohm"]) / (setting["rin_ohm"] + SOURCE_OHM)
+
+
+def offset_gain_load(parameters, index=0):
+    """Gate offset to the load at DC: the noise gain, less 1/(1 + T0), times the load transfer."""
+    setting = parameters["settings"][index]
+    beta = 1 / noise_gain(parameters, index)
+    loop = abs(setting["open_loop"][0]) * beta
+    return noise_gain(parameters, index) * loop / (1 + loop) * setting["load_transfer"][0].real
+
+
+def resistor_sigma(parameters, name, resistance):
+    """Relative sigma of one res_high_po: body over its area, contact head over its width."""
+    kit, size = parameters["kit_mismatch"], parameters["network_resistors"][name]
+    head = HEAD_OHM_UM / (size["w"] + HEAD_WIDTH_UM)
+    body = resistance - head
+    return math.hypot(kit["res_body_um"] / math.sqrt(size["w"] * size["l"]) * body,
+                      kit["res_head_um_half"] / math.sqrt(size["w"]) * head) / resistance
+
+
+def network_offset_sigma(parameters):
+    """Offset at the load from the Rf/Rin ratio mismatch at 0 dB, which calibration cannot see.
+
+    The common-mode current from the input pins to the output common mode sets
+    v = (Rf/Rin)(Vicm - Vs) e at each follower output.
+    """
+    setting = parameters["settings"][0]
+    ratio_sigma = math.sqrt(2) * math.hypot(resistor_sigma(parameters, "in", setting["rin_ohm"]),
+                                            resistor_sigma(parameters, "f1", setting["rf_ohm"]))
+    swing = ideal_gain(setting["rin_ohm"], setting["rf_ohm"], setting["rswitch_ohm"]) * (
+        parameters["input_common_mode_v"] - setting["summing_node_v"])
+    return swing * ratio_sigma * setting["load_transfer"][0].real
+
+
+def unit_sigma(parameters):
+    """Relative sigma of one trim unit (w 1, l 4): gm/ID times sigma(Vt)."""
+    trim = parameters["trim"]
+    return trim["unit_gm_over_id"] * pelgrom_sigma(parameters["kit_mismatch"]["avt_nfet_01v8_v_um"], 1.0, 4.0)
+
+
+def bit_currents(units, bits=TRIM_BITS):
+    """Current of each bit from its 2^b units, last axis the units in bit order."""
+    edges = np.cumsum([0] + [2 ** b for b in range(bits)])
+    return np.stack([units[..., edges[b]:edges[b + 1]].sum(axis=-1) for b in range(bits)], axis=-1)
+
+
+def steered_current(code, bits_current):
+    """Ixp - Ixn: a set bit steers its units to xp, a clear one to xn."""
+    code = np.asarray(code)
+    signs = np.stack([2 * ((code >> b) & 1) - 1 for b in range(bits_current.shape[-1])], axis=-1)
+    return (signs * bits_current).sum(axis=-1)
+
+
+def sar_search(comparator_input, bits=TRIM_BITS):
+    """Successive approximation from the MSB: a bit is kept when the comparator input is positive.
+
+    comparator_input(code) gives the comparator's differential input, net of its own offset,
+    for an array of codes, one for each draw.
+    """
+    code = None
+    for bit in reversed(range(bits)):
+        trial = (1 << bit) if code is None else code | (1 << bit)
+        trial = np.asarray(trial)
+        keep = comparator_input(trial) > 0
+        code = np.where(keep, trial, trial & ~(1 << bit))
+    return code
+
+
+def calibration_yield(parameters, draws, seed, limit_v=3e-3, index=0):
+    """Share of power-ups with the trimmed offset at the load within limit and the code off both ends.
+
+    During calibration the comparator sees Acal (vos + vsys_cal) - rcal (Id(code) - Ih) with the
+    half unit Ih on xn. In closed loop the load sees Gos (vos + vsys) - rcl Id(code) + vnet.
+    The systematic offsets come from the mid-code runs without mismatch.
+    """
+    trim, calibration, comparator = parameters["trim"], parameters["calibration"], parameters["comparator"]
+    rng = np.random.default_rng(seed)
+    units_per_code = 2 ** TRIM_BITS - 1
+    unit = trim["unit_current_a"]
+
+    # draws
+    vos = rng.normal(0, input_offset_sigma(parameters, index), draws)
+    vnet = rng.normal(0, network_offset_sigma(parameters), draws)
+    vcomp = rng.normal(comparator["offset_mean_v"], comparator["offset_sigma_v"], draws)
+    units = unit * (1 + unit_sigma(parameters) * rng.standard_normal((draws, units_per_code)))
+    half = trim["half_current_a"] * (1 + unit_sigma(parameters) * rng.standard_normal(draws))
+    bits = bit_currents(units)
+
+    # transresistances from the code steps, and the systematic parts at mid code
+    mid = 1 << (TRIM_BITS - 1)
+    r_cal = -trim["step_cal_v"] / (2 * unit)
+    r_load = -trim["step_load_v"] / (2 * unit)
+    a_cal = calibration["calibration_gain"]
+    g_load = calibration["offset_gain_load"]
+    nominal_mid = (2 * mid - units_per_code) * unit
+    vsys_cal = (trim["mid_code_cal_v"] + r_cal * (nominal_mid - trim["half_current_a"])) / a_cal
+    vsys_load = (trim["mid_code_load_v"] + r_load * nominal_mid) / g_load
+
+    def comparator_input(code):
+        return a_cal * (vos + vsys_cal) - r_cal * (steered_current(code, bits) - half) - vcomp
+
+    code = sar_search(comparator_input)
+    trimmed = g_load * (vos + vsys_load) - r_load * steered_current(code, bits) + vnet
+    inside = (np.abs(trimmed) <= limit_v) & (code >= 1) & (code <= units_per_code - 1)
+    return {
+        "yield_pct": 100 * inside.mean(),
+        "trimmed_sigma_v": float(trimmed.std()),
+        "code_low_pct": 100 * float((code < 1).mean()),
+        "code_high_pct": 100 * float((code > units_per_code - 1).mean()),
+        "codes": code,
+        "trimmed_v": trimmed,
+    }
+
+
+def best_code_shift(parameters):
+    """Codes between the search's rounding point and the closed-loop zero, without mismatch.
+
+    The search rounds where Acal (v + vsys_cal) = rcal (Id - Ih); the load is zero where
+    Gos (v + vsys) = rcl Id. A shift that is not zero moves every landed code the same way.
+    """
+    trim, calibration = parameters["trim"], parameters["calibration"]
+    unit = trim["unit_current_a"]
+    r_cal = -trim["step_cal_v"] / (2 * unit)
+    r_load = -trim["step_load_v"] / (2 * unit)
+    # code at which each crosses zero, from the mid-code value and the step
+    mid = 1 << (TRIM_BITS - 1)
+    search_zero = mid + trim["mid_code_cal_v"] / (-trim["step_cal_v"])
+    load_zero = mid + trim["mid_code_load_v"] / (-trim["step_load_v"])
+    # per volt at the gates, how many codes each moves
+    search_per_volt = calibration["calibration_gain"] / (2 * unit * r_cal)
+    load_per_volt = calibration["offset_gain_load"] / (2 * unit * r_load)
+    return {"search_zero_code": search_zero, "load_zero_code": load_zero,
+            "search_codes_per_mv": 1e-3 * search_per_volt, "load_codes_per_mv": 1e-3 * load_per_volt}
+
+
+# noise
+
+def noise_densities(parameters, index):
+    """Thermal noise at low frequency, differential, in V/rtHz, with a 100 ohm differential source.
+
+    Per side: v^2 = 4kT R1 (Rf/R1)^2 + 4kT Rf + e^2 (1 + Rf/R1)^2 with R1 = Rs + Rin, and the
+    gate-referred e^2 = 4kT gamma/gm1 (1 + gm3/gm1) + the follower's and its sink's over A1^2.
+    """
+    setting = parameters["settings"][index]
+    kt4 = 4 * BOLTZMANN * (parameters["temp_c"] + 273.15)
+    rin, rf = setting["rin_ohm"], setting["rf_ohm"] + setting["rswitch_ohm"]
+    r1 = SOURCE_OHM + rin
+    gm1, gm3, gm5, gm7 = (setting[key] for key in ("gm_pair_s", "gm_load_s", "gm_follower_s", "gm_sink_s"))
+    first_stage = abs(setting["open_loop"][0])
+    gate = kt4 * GAMMA / gm1 * (1 + gm3 / gm1) + kt4 * GAMMA * (1 / gm5 + gm7 / gm5 ** 2) / first_stage ** 2
+
+    h0 = setting["load_transfer"][0].real
+    rseries = series_resistance(parameters, index)
+    half_load = parameters["load"]["differential_ohm"] / 2
+
+    source = 2 * kt4 * SOURCE_OHM * (rf / r1) ** 2 * h0 ** 2
+    resistors = 2 * (kt4 * rin * (rf / r1) ** 2 + kt4 * rf) * h0 ** 2
+    amplifier = 2 * gate * (1 + rf / r1) ** 2 * h0 ** 2
+    series = 2 * kt4 * rseries * (half_load / (half_load + rseries)) ** 2
+    total = source + resistors + amplifier + series
+    gain_pins_to_load = rf / rin * h0
+    return {
+        "output_v": math.sqrt(total),
+        "input_v": math.sqrt(total - source) / gain_pins_to_load,
+        "noise_figure_db": 10 * math.log10(total / source),
+    }
+
+
+# summary lines for the bench
+
+def summary(parameters):
+    lines = []
+    for index, setting_db in enumerate(SETTINGS_DB):
+        setting = parameters["settings"][index]
+        noise = noise_densities(parameters, index)
+        lines += [
+            f"model_ideal_{setting_db}_db = {20 * math.log10(ideal_gain(setting['rin_ohm'], setting['rf_ohm'], setting['rswitch_ohm'])):.4f}",
+            f"model_gain_error20_{setting_db}_db = {gain_error_db(parameters, index, [20e6])[0]:.4f}",
+            f"model_bw_{setting_db}_mhz = {closed_loop_bandwidth(parameters, index) / 1e6:.2f}",
+            f"model_rswitch_{setting_db}_ohm = {setting['rswitch_ohm']:.2f}",
+            f"model_csum_{setting_db}_ff = {1e15 * summing_capacitance(parameters, index):.1f}",
+            f"model_cload_{setting_db}_pf = {1e12 * load_capacitance(parameters, index):.4f}",
+            f"model_rseries_{setting_db}_ohm = {series_resistance(parameters, index):.3f}",
+            f"model_noise_out_{setting_db}_nv = {1e9 * noise['output_v']:.3f}",
+            f"model_noise_in_{setting_db}_nv = {1e9 * noise['input_v']:.3f}",
+            f"model_nf_{setting_db}_db = {noise['noise_figure_db']:.3f}",
+        ]
+    a0, pole1, pole2 = pole_fit(parameters, 0)
+    shift = best_code_shift(parameters)
+    trim, calibration = parameters["trim"], parameters["calibration"]
+    lines += [
+        f"model_a0_db = {20 * math.log10(a0):.3f}",
+        f"model_pole1_mhz = {pole1 / 1e6:.2f}",
+        f"model_pole2_mhz = {pole2 / 1e6:.1f}",
+        f"model_offset_untrimmed_sigma_mv = {1e3 * input_offset_sigma(parameters) * offset_gain_load(parameters):.4f}",
+        f"model_offset_gain_load = {offset_gain_load(parameters):.4f}",
+        f"sim_offset_gain_load = {calibration['offset_gain_load']:.4f}",
+        f"model_network_offset_sigma_mv = {1e3 * network_offset_sigma(parameters):.4f}",
+        f"model_lsb_load_mv = {-1e3 * trim['step_load_v']:.4f}",
+        f"model_lsb_cal_mv = {-1e3 * trim['step_cal_v']:.4f}",
+        f"model_calibration_gain = {calibration['calibration_gain']:.3f}",
+        f"model_comparator_sigma_mv = {1e3 * parameters['comparator']['offset_sigma_v']:.3f}",
+        f"model_comparator_mean_mv = {1e3 * parameters['comparator']['offset_mean_v']:.3f}",
+        f"model_comparator_at_load_sigma_mv = {1e3 * parameters['comparator']['offset_sigma_v'] / calibration['calibration_gain'] * calibration['offset_gain_load']:.4f}",
+        f"model_half_unit_lsb = {trim['half_current_a'] / (2 * trim['unit_current_a']):.4f}",
+        f"model_unit_sigma_pct = {100 * unit_sigma(parameters):.3f}",
+        f"model_search_zero_code = {shift['search_zero_code']:.3f}",
+        f"model_load_zero_code = {shift['load_zero_code']:.3f}",
+        f"model_search_codes_per_mv = {shift['search_codes_per_mv']:.4f}",
+        f"model_load_codes_per_mv = {shift['load_codes_per_mv']:.4f}",
+    ]
+    return lines

@@ -1,0 +1,107 @@
+// Reset test of pindra_ctrl from unknown state: no output may be x or z once reset has reached it
+`timescale 1ns / 1ps
+
+module pindra_ctrl_reset_tb;
+
+  localparam real PERIOD = 20.0;
+
+  localparam int BEFORE_CLOCKS = 6;
+  localparam int RESET_CLOCKS  = 4;
+  localparam int AFTER_CLOCKS  = 320;
+
+  // Reset reaches the sequencer through the two-flop synchroniser, so we allow it the
+  // synchroniser's two rising edges after rst_n falls before any output must be known.
+  localparam int SYNC_EDGES = 2;
+
+  logic clk = 1'b0;
+  always #(PERIOD / 2) clk = ~clk;
+
+  // One copy sees x on every input before reset, the other sees them toggle.
+  // Neither has an initial value anywhere.
+  logic       rst_unknown, cmp_unknown;
+  logic [1:0] gain_unknown;
+  logic       rst_toggling, cmp_toggling;
+  logic [1:0] gain_toggling;
+
+  wire [1:0][5:0] trim;
+  wire [1:0][3:0] sel;
+  wire [1:0]      cal, cmp_en, ready;
+
+  pindra_ctrl from_unknown (
+    .clk(clk), .rst_n(rst_unknown), .cmp(cmp_unknown), .gain(gain_unknown),
+    .trim(trim[0]), .cal(cal[0]), .cmp_en(cmp_en[0]), .sel(sel[0]), .ready(ready[0])
+  );
+
+  pindra_ctrl from_toggling (
+    .clk(clk), .rst_n(rst_toggling), .cmp(cmp_toggling), .gain(gain_toggling),
+    .trim(trim[1]), .cal(cal[1]), .cmp_en(cmp_en[1]), .sel(sel[1]), .ready(ready[1])
+  );
+
+  int unsigned state = 32'h2f6e_2b1d;
+
+  function automatic int unsigned next_random();
+    state ^= state << 13;
+    state ^= state >> 17;
+    state ^= state << 5;
+    return state;
+  endfunction
+
+  int  unknown_outputs = 0;
+  bit  checking = 1'b0;
+  bit  inputs_known = 1'b0;
+
+  // inputs
+  always @(negedge clk) begin
+    if (inputs_known) begin
+      {cmp_unknown, gain_unknown} <= 3'(next_random());
+      {cmp_toggling, gain_toggling} <= 3'(next_random());
+    end else begin
+      {cmp_unknown, gain_unknown} <= 3'bxxx;
+      {cmp_toggling, gain_toggling} <= 3'(next_random());
+    end
+  end
+
+  task automatic report(input int copy, input string name, input int clock);
+    unknown_outputs++;
+    if (unknown_outputs <= 10)
+      $display("unknown: %s of copy %0d at rising edge %0d after rst_n fell", name, copy, clock);
+  endtask
+
+  int clock_count = SYNC_EDGES;
+
+  always @(posedge clk) begin
+    if (checking) begin
+      #1;
+      for (int copy = 0; copy < 2; copy++) begin
+        if (^trim[copy]   === 1'bx) report(copy, "trim", clock_count);
+        if (^cal[copy]    === 1'bx) report(copy, "cal", clock_count);
+        if (^cmp_en[copy] === 1'bx) report(copy, "cmp_en", clock_count);
+        if (^sel[copy]    === 1'bx) report(copy, "sel", clock_count);
+        if (^ready[copy]  === 1'bx) report(copy, "ready", clock_count);
+      end
+      clock_count++;
+    end
+  end
+
+  initial begin
+    rst_unknown  = 1'bx;
+    rst_toggling = 1'b1;
+    repeat (BEFORE_CLOCKS) @(negedge clk);
+
+    rst_unknown  = 1'b0;
+    rst_toggling = 1'b0;
+    inputs_known = 1'b1;
+    repeat (SYNC_EDGES - 1) @(posedge clk);
+    @(negedge clk) checking = 1'b1;
+
+    repeat (RESET_CLOCKS - SYNC_EDGES) @(negedge clk);
+    rst_unknown  = 1'b1;
+    rst_toggling = 1'b1;
+    repeat (AFTER_CLOCKS) @(negedge clk);
+
+    $display("sar_reset: %0d clocks checked on two copies", clock_count);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish(0);
+  end
+
+endmodule
