@@ -167,3 +167,18 @@ trapezoidal rule, with trtol back at 7 (``set xtrtol=7``, where XSPICE lowers it
 within 4 uV of offset. In the next full run the 19 ``cal`` runs took 65 to 265 s each and the
 six ``startup`` runs 150 to 490 s, and the typical gain and power moved by 0.005 dB and 0.12 mW
 against the old settings.
+
+Noise figure over its stretch limit at slow_hot
+-----------------------------------------------
+
+The first whole run with the noise bench gave a noise figure at 12 dB and 50 MHz of 14.03 to
+16.15 dB over the corners, above the stretch row's 16 dB at slow_hot. The noise bench lists
+each device's part of the output noise: the two input resistors made 71% of it at slow_hot, the
+feedback strings 16% and the input pair 7%. The figure is referred to a 290 K source, so at
+85 C the resistors' own 4kTR weighs 1.23 times more against the source than at 17 C. With Rin
+at 1017 ohm against 50 ohm a side, the input resistors alone put the figure near 13.3 dB at
+290 K. Every resistor of the input and feedback network now sits at 0.85 of its first value
+(Rin 864 ohm), each widened by the square root of 1/0.85 so that its body area, and with it
+its matching, stays the same. In ``signoff sim`` runs of ac, loop, cmloop, noise and model at
+the four corners the noise figure fell to 13.42 to 15.54 dB, the bandwidth at slow_hot rose
+from 433 to 460 MHz, and the steps stayed within 3.94 to 4.09 dB.

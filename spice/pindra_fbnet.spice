@@ -1,22 +1,24 @@
 * pindra_fbnet: input resistors, tapped feedback strings, gain switches and calibration short
 .subckt pindra_fbnet inp inn sump sumn outp outn sel0 sel1 sel2 sel3 cal vdd vss
 
-* input resistors, 1017 ohm
-xrinp inp sump vss sky130_fd_pr__res_high_po w=10 l=30
-xrinn inn sumn vss sky130_fd_pr__res_high_po w=10 l=30
+* input resistors, 864 ohm
+* Their noise sets the noise figure (about 70% of the output noise), so the whole network
+* sits at 0.85 of its first values: 1017 ohm gave 16.15 dB at slow_hot against 16 dB.
+xrinp inp sump vss sky130_fd_pr__res_high_po w=10.9 l=27.7
+xrinn inn sumn vss sky130_fd_pr__res_high_po w=10.9 l=27.7
 
 * feedback strings from the summing node out to tap 3
 * Each segment is 10 um wide or more with at least 300 um2 of body for matching.
-* Taps sit at 1.083, 1.760, 2.896 and 4.896 Rin with the 20 ohm switch, which puts
+* Taps sit at 1.086, 1.763, 2.899 and 4.899 Rin with the 20 ohm switch, which puts
 * the steps near 4 dB with about 26 dB of open-loop gain left at 20 MHz.
-xrf1p sump tap0p vss sky130_fd_pr__res_high_po w=10.2 l=32.64
-xrf2p tap0p tap1p vss sky130_fd_pr__res_high_po w=12.5 l=25.19
-xrf3p tap1p tap2p vss sky130_fd_pr__res_high_po w=10 l=34.25
-xrf4p tap2p tap3p vss sky130_fd_pr__res_high_po w=10 l=61.3
-xrf1n sumn tap0n vss sky130_fd_pr__res_high_po w=10.2 l=32.64
-xrf2n tap0n tap1n vss sky130_fd_pr__res_high_po w=12.5 l=25.19
-xrf3n tap1n tap2n vss sky130_fd_pr__res_high_po w=10 l=34.25
-xrf4n tap2n tap3n vss sky130_fd_pr__res_high_po w=10 l=61.3
+xrf1p sump tap0p vss sky130_fd_pr__res_high_po w=11.06 l=29.98
+xrf2p tap0p tap1p vss sky130_fd_pr__res_high_po w=13.56 l=23.13
+xrf3p tap1p tap2p vss sky130_fd_pr__res_high_po w=10.85 l=31.49
+xrf4p tap2p tap3p vss sky130_fd_pr__res_high_po w=10.85 l=56.43
+xrf1n sumn tap0n vss sky130_fd_pr__res_high_po w=11.06 l=29.98
+xrf2n tap0n tap1n vss sky130_fd_pr__res_high_po w=13.56 l=23.13
+xrf3n tap1n tap2n vss sky130_fd_pr__res_high_po w=10.85 l=31.49
+xrf4n tap2n tap3n vss sky130_fd_pr__res_high_po w=10.85 l=56.43
 
 * tap switches at the output end, where the common mode is 0.55 V
 * 0.6 V of overdrive at typical: about 20 ohm, 2% of the 0 dB Rf
