@@ -111,7 +111,7 @@ def number(value):
 
 def cell(entries):
     if not entries:
-        return "not run"
+        return "-"
     low = min(entry[2] for entry in entries)
     high = max(entry[2] for entry in entries)
     return number(low) if low == high else f"{number(low)} to {number(high)}"

@@ -31,7 +31,7 @@ def test_two_sided_row_takes_the_nearer_bound():
     line = lines_by_row()["gain_step"]
     assert line[6] == "0.05 at fast"
     assert line[2] == "3.6 to 4.3"
-    assert line[4] == "not run"
+    assert line[4] == "-"
 
 
 def test_worst_in_both_orders():

@@ -29,48 +29,64 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 | pindra_comp | `spice/pindra_comp.spice` | PMOS-input StrongARM comparator with SR latch |
 | pindra_bias | `spice/pindra_bias.spice` | bias mirror reference and output common-mode reference |
 | pindra_por | `spice/pindra_por.spice` | power-on detector |
-| pindra_ctrl | `rtl/pindra_ctrl.sv` | power-up wait, SAR, gain decode, comparator enable |
+| pindra_ctrl | `rtl/pindra_ctrl.sv` | power-up wait, SAR, gain decode, comparator enable; testbenches in `tb/`, flow settings in `flow/pindra_ctrl/` |
+| model | `model/pindra_model.py` | closed-loop gain, offset before and after trim, calibration yield and thermal noise, with parameters from block runs (`scripts/model_bench.py`) |
 | pindra_analog | `spice/pindra_analog.spice` | every analog block as `pindra_assembly`, whose loop can be opened by the loop benches, with the series resistors, the follower well junctions and the estimated loads of the wires outside the core |
 | pindra | `spice/pindra.spice` | pindra_analog with the logic in d_cosim, bridges and kit buffers |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/pindra.toml` in ngspice 45, with the drawn
-core `pindra_amp` simulated from its Magic extraction (capacitance only, fingers merged) and
-every other block as its schematic. Each figure is the worst of the four locked corners:
-typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast
-(ff, 1.98 V, 85 C), with resistors and capacitors high at the slow corners and low at fast.
-The margin is the distance from the worst figure to the nearest limit.
+Every figure below comes from `signoff run signoff/pindra.toml` in ngspice 45, as CI runs it
+(the run of commit 80ee8fc on a clean clone). Transistor figures simulate the whole circuit
+with the drawn core `pindra_amp` from its Magic extraction (capacitance only, fingers merged)
+and every other block as its schematic, with the logic in d_cosim where it acts. Each figure is
+the worst of the four locked corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C),
+slow_hot (ss, 1.62 V, 85 C) and fast (ff, 1.98 V, 85 C), with resistors and capacitors high at
+the slow corners and low at fast. The margin is the distance from the worst figure to the
+nearest limit. `doc/datasheet.rst` gives every row at every corner.
 
-| Figure | Worst | At | Limit | Margin | Bench |
-|---|---|---|---|---|---|
-| Gain into the matched load at 20 MHz, 0 dB, after calibration, typical | -5.84 dB | typical | -6.5 to -5.5 dB | 0.34 dB | cal |
-| Gain into the matched load at 20 MHz, 0 dB, after calibration | -6.73 dB (-6.73 to -5.34) | slow_hot | -7 to -5 dB | 0.27 dB | cal |
-| Closed-loop -3 dB bandwidth, 0 dB | 433 MHz (433 to 611) | slow_hot | at least 300 MHz | 133 MHz | ac |
-| Loop phase margin, 0 dB (Middlebrook) | 61.9 deg (61.9 to 63.6) | typical | at least 50 deg | 11.9 deg | loop |
-| Gain steps at 20 MHz | 3.95 to 4.09 dB | typical | 4 +- 0.5 dB | 0.41 dB | ac |
-| HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -51.5 dBc (-65.1 to -51.5) | slow_hot | at most -40 dBc | 11.5 dB | hd3 |
-| Trimmed offset at the load, slow corner, -40 and 85 C, 8 samples each | -0.43 to 0.45 mV | slow, -40 C | within 3 mV | 2.55 mV | cal |
-| Trim code distance from either end, same runs | 24 codes (24 to 31) | slow, -40 C | at least 1 | 23 codes | cal |
-| Supply power after calibration, worst setting, typical | 22.56 mW (21.97 to 22.56) | typical, 12 dB | at most 28 mW | 5.44 mW | cal |
-| Common-mode loop phase margin | 82.1 deg (82.1 to 86.5) | typical | at least 45 deg | 37.1 deg | cmloop |
-| Common-mode settling after a 10 us ramp | settled before the ramp ends | every corner | at most 1000 ns | 1000 ns | startup |
-| Output common mode after the ramp | 543.4 mV (543.4 to 545.7) | fast | 525 to 575 mV | 18.4 mV | startup |
-| Trimmed offset after a 10 us ramp, slow corner, 2 samples | -0.05 to 0.45 mV | slow | within 3 mV | 2.55 mV | startup |
+| Figure | Worst | At | Limit | Margin | Source | Bench |
+|---|---|---|---|---|---|---|
+| Gain into the matched load at 20 MHz, 0 dB, after calibration, typical | -5.81 dB | typical | -6.5 to -5.5 dB | 0.31 dB | transistors, core extracted | cal |
+| Gain into the matched load at 20 MHz, 0 dB, after calibration | -6.71 dB (-6.71 to -5.30) | slow_hot | -7 to -5 dB | 0.29 dB | transistors, core extracted | cal |
+| Closed-loop -3 dB bandwidth, 0 dB | 460 MHz (460 to 650) | slow_hot | at least 300 MHz | 160 MHz | transistors, core extracted | ac |
+| Loop phase margin, 0 dB (Middlebrook) | 62.5 deg (62.5 to 64.0) | typical | at least 50 deg | 12.5 deg | transistors, core extracted | loop |
+| Gain steps at 20 MHz | 3.94 to 4.09 dB | typical | 4 +- 0.5 dB | 0.41 dB | transistors, core extracted | ac |
+| HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -53.0 dBc (-65.2 to -53.0) | slow_hot | at most -40 dBc | 13.0 dB | transistors, core extracted | hd3 |
+| Trimmed offset at the load, slow corner, -40 and 85 C, 8 samples each | -0.44 to 0.46 mV | slow, -40 C | within 3 mV | 2.54 mV | transistors and logic, core extracted | cal |
+| Trim code distance from either end, same runs | 24 codes (24 to 31) | slow, -40 C | at least 1 | 23 codes | transistors and logic, core extracted | cal |
+| Supply power after calibration, worst setting, typical | 22.51 mW (21.85 to 22.51) | typical, 12 dB | at most 28 mW | 5.49 mW | transistors, core extracted | cal |
+| Common-mode loop phase margin | 83.1 deg (83.1 to 87.5) | typical | at least 45 deg | 38.1 deg | transistors, core extracted | cmloop |
+| Common-mode settling after a 10 us ramp | settled before the ramp ends | every corner | at most 1000 ns | 1000 ns | transistors and logic, core extracted | startup |
+| Output common mode after the ramp | 542.4 mV (542.4 to 544.9) | fast | 525 to 575 mV | 17.4 mV | transistors and logic, core extracted | startup |
+| Trimmed offset after a 10 us ramp, slow corner, 2 samples | -0.05 to 0.46 mV | slow | within 3 mV | 2.54 mV | transistors and logic, core extracted | startup |
+| Model gain at 100 MHz against the transistors, every setting | 0.010 dB (0.001 to 0.010) | fast | at most 0.5 dB | 0.49 dB | model and transistors | model |
+| Calibration yield over 20,000 draws, slow corner (stretch) | 100% | slow | at least 99.5% | 0.5% | model | model |
+| Noise figure at 12 dB, 50 MHz, 100 ohm source (stretch) | 15.54 dB (13.42 to 15.54) | slow_hot | at most 16 dB | 0.46 dB | transistors, core extracted, .noise | noise |
+| Logic testbench failures over 1,219 calibrations | 0 | | 0 | | RTL, Icarus | sar_bench |
+| Unknown outputs after reset | 0 | | 0 | | RTL, Icarus | sar_reset |
+| Setup slack, slow and fast Liberty corners, 5% derate | 4.47 ns | slow | at least 0 | 4.47 ns | routed logic, OpenROAD | sar_flow |
+| Hold slack, same | 0.117 ns | fast | at least 0 | 0.117 ns | routed logic, OpenROAD | sar_flow |
+| Routing violations after detailed routing | 0 | | 0 | | routed logic, OpenROAD | sar_flow |
 
 The core alone, in `signoff run signoff/pindra_amp.toml`, has an open-loop gain at 20 MHz of
 26.87 dB at slow_hot (29.60 dB at typical) into its real loads, against the block's own limit
 of 24 dB. The trimmed-offset rows use 8 fixed-seed mismatch samples at the slow corner at
--40 C and at 85 C. In those runs the untrimmed offset at the load was -1.78 to 0.89 mV and the
-trimmed offset -0.43 to 0.45 mV, and every final code was at least 24 codes from either end.
+-40 C and at 85 C. In those runs the untrimmed offset at the load was -1.75 to 0.90 mV and the
+trimmed offset -0.44 to 0.46 mV, and every final code was at least 24 codes from either end.
+The search lands one or two codes from the code that would null the offset in closed loop,
+because calibration cannot see the feedback network's ratio mismatch (the model gives it
+about 0.23 mV of sigma at the load at slow). Three planted faults, a swapped digit in a
+feedback segment, wire loads typed in picofarads and a SAR bit decided a clock early, are
+each caught by their row.
 
 ![Closed-loop response at each corner](doc/closed_loop.png)
 
 ![Calibration transient](doc/calibration_typical.png)
 
-`make plots` draws both plots with `scripts/plots.py`, the closed-loop response from the `ac`
-runs at the four corners and the calibration transient from the `cal` run at typical, both
-with the core extracted.
+`scripts/plots.py` draws both plots, and those of the datasheet, from the same run: the
+closed-loop response from the `ac` runs at the four corners and the calibration transient from
+the `cal` run at typical, both with the core extracted.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges
 (fast transistors at the low supply, slow and cold at the high supply, passives against
@@ -119,7 +135,7 @@ ready rises, about 5.7 us after the detector trips.
 
 ## Running it
 
-The project needs the sign-off command `signoff`, installed on this machine with ngspice 45, Verilator and the SKY130 kit under `$PDK_ROOT`. `signoff run` judges every row of the specification over its corners and prints a verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the sign-off command `signoff`, installed on this machine with ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with its flow under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. `signoff run` judges every row of the specification over its corners and prints a verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -130,19 +146,22 @@ The project needs the sign-off command `signoff`, installed on this machine with
 | `make extract` | extracts the core with Magic through `signoff extract` and merges its fingers into `build/merged/pindra_amp.spice` |
 | `make crossings` | runs the block benches at the crossings and rewrites `doc/crossings.rst` (outside CI, about 20 CPU minutes) |
 | `make gmid` | writes the gm/ID tables to `build/gmid/` |
-| `make plots` | runs `ac` at the four corners and redraws the plots in `doc/` (needs matplotlib) |
+| `make plots` | runs `ac`, `loop`, `hd3` and `noise` at the four corners and redraws the plots in `doc/` from them and from the whole run of `make signoff` (needs matplotlib) |
+| `make datasheet` | rewrites the results table of `doc/datasheet.rst` from the whole run of `make signoff` |
+| `make logic-verify` | runs the logic's testbench, its reset test and the OpenROAD flow outside signoff |
 
 The block testbenches for the comparator, DAC, detector and bias are in `tests/blocks/`. They
 run through the crossings configuration, for example
 `signoff sim crossings/pindra_crossings.toml por_tran --corner slow`.
 
 CI (`.ci/run`) installs what the project uses, builds the logic and the layout from source,
-runs the pytest tests and `make signoff`. In the full run of `signoff run signoff/pindra.toml`
-made for these results, the whole configuration took 11 min 58 s of wall time and 57 CPU
-minutes on 8 cores, with the 19 calibration runs at 65 to 265 s each.
+runs the pytest tests and `make signoff`. On a clean clone of commit 80ee8fc with an empty
+HOME on this 8-core machine, `.ci/run` took 11 min 45 s of wall time and 61 CPU minutes, well
+inside the 30 minutes aimed at.
 
 ## Documents
 
+- `doc/datasheet.rst` describes Pindra for a designer who uses it, with every row at every corner.
 - `doc/design_review.rst` lists the failing cases found in the plan and the fix for each.
 - `doc/failures.rst` records the design failures met while building the circuit.
-- `signoff/pending` lists every row not met yet and every part not built yet.
+- `signoff/pending` lists every row not met yet and every part not built yet. It is empty: every row of the specification is built and met.
