@@ -117,3 +117,20 @@ column names the bench or row of ``signoff/pindra.toml`` that now exercises it.
      - ``cal`` prints ``power_mw`` at all four settings after calibration, so the row takes
        the worst.
      - the ``power`` row
+   * - C3
+     - The detector's trip was judged over process and temperature but not over mismatch. At
+       ss, 1.62 V and -40 C, 24 mismatched copies tripped at 1.47 to 1.62 V (40 mV sigma), and
+       one calibration sample never left reset.
+     - high
+     - The tap moved to 0.62 of the supply and the matched pair of the detector grew fourfold.
+       The same copies trip at 1.44 to 1.49 V (13 mV sigma).
+     - the ``offset_trimmed`` and ``trim_code_margin`` rows (16 mismatch samples with the
+       detector in the loop), and ``por_tran`` at the crossings
+   * - C4
+     - The plan gave no noise budget. With Rin at 1017 ohm against the 50 ohm source, the
+       noise figure at 12 dB and 50 MHz read 16.15 dB at ``slow_hot``, over the stretch row's
+       16 dB.
+     - low
+     - The input and feedback network sits at 0.85 of its resistance with the same body areas,
+       which gives 13.42 to 15.54 dB over the corners.
+     - the stretch row ``noise_figure``
