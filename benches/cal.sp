@@ -36,7 +36,7 @@ cln loadn 0 1p
 * ringing from point to point, so some runs held 15 ps steps and passed 10 minutes. xmu 0.4
 * damps it. trtol goes back to SPICE's 7, where XSPICE would lower it to 1 for the logic's
 * bridges. At typical these settings moved the gain by 0.005 dB and the power by 0.12 mW, and a
-* run takes about 75 s instead of 234 s.
+* run at typical takes about 75 s on its own instead of 234 s.
 .option xmu=0.4
 
 .control

@@ -2,7 +2,6 @@
 """Datasheet plots from signoff runs: each subcommand takes the --out folder of a run."""
 
 import argparse
-import csv
 import math
 import re
 import sys
@@ -14,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import datasheet_table
 import loopgain
 import noise_table
 import tone
@@ -301,40 +301,27 @@ def parse_where(text):
 
 def read_offsets(path, trimmed_row, untrimmed_row, corner="slow"):
     """{temperature: {sample: (untrimmed, trimmed)}} of one corner from signoff's values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: no such file (a whole run writes spec/values.csv)")
-    with open(path, newline="") as stream:
-        table = list(csv.reader(stream))
-    if not table or table[0] != ["row", "where", "value", "unit", "netlist"]:
-        raise PlotError(f"{path}: not a values.csv (header {table[0] if table else 'missing'})")
+    try:
+        values = datasheet_table.read_values(path)
+    except datasheet_table.TableError as error:
+        raise PlotError(str(error)) from None
     found = {trimmed_row: {}, untrimmed_row: {}}
     netlists = set()
-    for number, fields in enumerate(table[1:], start=2):
-        if len(fields) != 5:
-            raise PlotError(f"{path}:{number}: {len(fields)} fields, not 5")
-        row, where, value, _, netlist = fields
-        if row not in found:
-            continue
-        try:
-            place, conditions, sample = parse_where(where)
-        except PlotError as error:
-            raise PlotError(f"{path}:{number}: {error}") from None
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise PlotError(f"{path}:{number}: value '{value}' is not a number") from None
-        if not math.isfinite(number_value):
-            raise PlotError(f"{path}:{number}: value '{value}' is not finite")
-        if place != corner:
-            continue
-        if sample is None or "temp" not in conditions:
-            raise PlotError(f"{path}:{number}: '{where}' names no temperature and sample")
-        key = (conditions["temp"], sample)
-        if key in found[row]:
-            raise PlotError(f"{path}:{number}: {row} at '{where}' appears twice")
-        found[row][key] = number_value
-        netlists.add(netlist)
+    for row in found:
+        for place, where, value, _, netlist in values.get(row, []):
+            try:
+                place, conditions, sample = parse_where(where)
+            except PlotError as error:
+                raise PlotError(f"{path}: {row}: {error}") from None
+            if place != corner:
+                continue
+            if sample is None or "temp" not in conditions:
+                raise PlotError(f"{path}: {row} at '{where}' names no temperature and sample")
+            key = (conditions["temp"], sample)
+            if key in found[row]:
+                raise PlotError(f"{path}: {row} at '{where}' appears twice")
+            found[row][key] = value
+            netlists.add(netlist)
     for row, values in found.items():
         if not values:
             raise PlotError(f"{path}: no row {row} at corner {corner}")

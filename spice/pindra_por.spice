@@ -4,7 +4,7 @@
 
 * divider, tap at 0.62 of the supply, 0.70 once tripped
 xrh vdd top vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 55 kohm, shorted once tripped for hysteresis
-xr0 top d1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ ten equal 41 kohm segments: 4.4 uA at 1.8 V
+xr0 top d1 vss sky130_fd_pr__res_high_po w=0.35 l=40 $ ten equal 41 kohm segments: 3.9 uA at 1.8 V
 xr1 d1 d2 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr2 d2 tap vss sky130_fd_pr__res_high_po w=0.35 l=40
 xr3 tap d3 vss sky130_fd_pr__res_high_po w=0.35 l=40
