@@ -155,10 +155,10 @@ run through the crossings configuration, for example
 `signoff sim crossings/pindra_crossings.toml por_tran --corner slow`.
 
 CI (`.ci/run`) installs what the project uses, builds the logic and the layout from source,
-runs the pytest tests and `make signoff`. On a clean clone of commit 8d8f57f with an empty
-HOME on this 8-core machine, `.ci/run` took 11 min 24 s of wall time and 58 CPU minutes, well
-inside the 30 minutes aimed at. Its figures were identical to those of the run of 80ee8fc that
-the tables here quote.
+runs the pytest tests and `make signoff`. On a clean clone of commit 9814490 with an empty
+HOME on this 8-core machine, with the locked limits beside it, `.ci/run` took 11 min 31 s of
+wall time and 58 CPU minutes, well inside the 30 minutes aimed at. Its figures were identical
+to those of the run of 80ee8fc that the tables here quote.
 
 ## Documents
 
