@@ -251,3 +251,31 @@ def drop(bus, x0, x1, low="met2", high="met3"):
 def centred_row(size, gates, columns, heads, kind, lvt, y0):
     width = len(gates) * (size["l"] + SD) + SD
     return Row(-width / 2, y0, size, gates, columns, heads, kind, lvt)
+
+
+def schematic_devices(path):
+    """Each device line of a SPICE subcircuit file: name -> (nets, model, parameters).
+
+    The drawn cells take their sizes from the schematic, so a size is typed once."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line:
+            lines.append(line)
+    devices = {}
+    for line in lines:
+        if line[0].lower() != "x":
+            continue
+        words = line.split()
+        nets = [word for word in words[1:] if "=" not in word]
+        parameters = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                parameters[key.lower()] = float(value)
+        devices[words[0].lower()] = (nets[:-1], nets[-1], parameters)
+    if not devices:
+        raise ValueError(f"{path}: no device lines")
+    return devices

@@ -1,30 +1,44 @@
-# Layout of pindra_amp: the GDS from its gdstk script, and the picture in doc/
+# Layout of the drawn blocks: each GDS from its gdstk script, the pictures in doc/
 
 LAYOUT_PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
-LAYOUT_GDS := build/gds/pindra_amp.gds
-LAYOUT_PNG := doc/pindra_amp_layout.png
+DRAWN := pindra_amp pindra_fbnet pindra_trim pindra_comp pindra_rser
+DRAWN_BUILT := $(filter $(DRAWN),$(basename $(notdir $(wildcard layout/pindra_*.py))))
+LAYOUT_GDS := $(DRAWN_BUILT:%=build/gds/%.gds)
 
 .PHONY: layout layout-png
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/pindra_amp.py
-	$(LAYOUT_PYTHON) layout/pindra_amp.py $@
+# each script takes its device sizes from the block's schematic
+build/gds/%.gds: layout/%.py layout/draw.py spice/%.spice
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # needs the klayout module, which $(PYTHON_EXE) has
 layout-png: $(LAYOUT_GDS)
-	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT_GDS) $(LAYOUT_PNG)
+	for cell in $(DRAWN_BUILT); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-# Extraction of the drawn core with its fingers merged, which the system benches simulate
+# Extraction of the drawn blocks, which the system benches simulate. The fingers of a
+# device drawn as one multi-finger transistor are merged back into it; the trim DAC's unit
+# sources are separate instances in the schematic, with a mismatch draw each, so its
+# extraction is taken as it is.
 SIGNOFF ?= signoff
-EXTRACTED := build/extracted/pindra_amp.spice
-MERGED := build/merged/pindra_amp.spice
+MERGED_CELLS := $(filter-out pindra_trim,$(DRAWN_BUILT))
+EXTRACTED_NETLISTS := $(MERGED_CELLS:%=build/merged/%.spice) $(if $(filter pindra_trim,$(DRAWN_BUILT)),build/merged/pindra_trim.spice)
 
 .PHONY: extract
 
-extract: $(MERGED)
+extract: $(EXTRACTED_NETLISTS)
 
-$(MERGED): $(LAYOUT_GDS) spice/pindra_amp.spice scripts/merge_fingers.py signoff/pindra_amp.toml
-	$(SIGNOFF) extract signoff/pindra_amp.toml pindra_amp
-	python3 scripts/merge_fingers.py $(EXTRACTED) $@
+.SECONDARY: $(DRAWN_BUILT:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml $*
+
+build/merged/pindra_trim.spice: build/extracted/pindra_trim.spice
+	mkdir -p $(dir $@)
+	cp $< $@
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_fingers.py
+	python3 scripts/merge_fingers.py $< $@
