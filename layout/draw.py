@@ -1,5 +1,6 @@
 """Drawing primitives for the sky130A cells of Pindra: layers, cuts, tap rings and MOS rows."""
 
+import json
 from pathlib import Path
 
 import gdstk
@@ -30,6 +31,7 @@ HEAD_GAP, HEAD_HEIGHT = 0.35, 0.6
 
 cell = None
 placed = {}
+marks = {}
 
 
 def begin(name):
@@ -37,7 +39,13 @@ def begin(name):
     global cell
     cell = gdstk.Cell(name)
     placed.clear()
+    marks.clear()
     return cell
+
+
+def mark(name, box):
+    """Name a device group's outline for the layout plot; nothing is drawn."""
+    marks[name] = [snap(value) for value in box]
 
 
 def write(path):
@@ -47,6 +55,7 @@ def write(path):
     library = gdstk.Library("pindra", unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(out)
+    out.with_suffix(".devices.json").write_text(json.dumps(marks, indent=1) + "\n")
     return cell.bounding_box()
 
 
