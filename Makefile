@@ -19,10 +19,11 @@ test: cosim layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core on its own, then the whole driver with that core extracted
+# each drawn block on its own, then the whole driver with those blocks extracted
 signoff: cosim extract
-	$(SIGNOFF) run signoff/pindra_amp.toml
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	for config in $(DRAWN_BUILT:%=signoff/%.toml) $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
+	exit $$status
 
 gmid:
 	$(PYTHON) scripts/gmid.py

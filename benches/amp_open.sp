@@ -5,6 +5,7 @@ Pindra open-loop differential gain of pindra_amp at 20 MHz, 0 dB, voltage inject
 .include $ROOT/spice/pindra_trim.spice
 .include $ROOT/spice/pindra_comp.spice
 .include $ROOT/spice/pindra_por.spice
+.include $ROOT/spice/pindra_rser.spice
 .include $ROOT/spice/pindra_analog.spice
 
 vdd vdd 0 {vdd}

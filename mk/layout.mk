@@ -20,12 +20,12 @@ layout-png: $(LAYOUT_GDS)
 	  $(PYTHON_EXE) scripts/layout_png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 # Extraction of the drawn blocks, which the system benches simulate. The fingers of a
-# device drawn as one multi-finger transistor are merged back into it; the trim DAC's unit
-# sources are separate instances in the schematic, with a mismatch draw each, so its
-# extraction is taken as it is.
+# device drawn as one multi-finger transistor are merged back into it. The trim DAC's unit
+# sources are separate instances in the schematic, with a mismatch draw each, and the series
+# resistors have no transistor, so those two extractions are taken as they are.
 SIGNOFF ?= signoff
-MERGED_CELLS := $(filter-out pindra_trim,$(DRAWN_BUILT))
-EXTRACTED_NETLISTS := $(MERGED_CELLS:%=build/merged/%.spice) $(if $(filter pindra_trim,$(DRAWN_BUILT)),build/merged/pindra_trim.spice)
+UNMERGED := pindra_trim pindra_rser
+EXTRACTED_NETLISTS := $(DRAWN_BUILT:%=build/merged/%.spice)
 
 .PHONY: extract
 
@@ -36,7 +36,7 @@ extract: $(EXTRACTED_NETLISTS)
 build/extracted/%.spice: build/gds/%.gds spice/%.spice signoff/%.toml
 	$(SIGNOFF) extract signoff/$*.toml $*
 
-build/merged/pindra_trim.spice: build/extracted/pindra_trim.spice
+$(UNMERGED:%=build/merged/%.spice): build/merged/%.spice: build/extracted/%.spice
 	mkdir -p $(dir $@)
 	cp $< $@
 

@@ -39,6 +39,7 @@ LABELS = {
 
 LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 AMP = "pindra_amp"
+NETWORK = "pindra_fbnet"
 
 
 # spot file: `print all` of the noise plot at one frequency
@@ -102,10 +103,10 @@ def instance(element):
     return ".".join(path)
 
 
-# roles of the amplifier's devices, from the netlist that was simulated
+# roles of the devices of the amplifier and the feedback network, from the netlist that was simulated
 
-def amp_roles(netlist):
-    """Role of each instance of pindra_amp, from its model and its gate net."""
+def subckt_instances(netlist, cell):
+    """Nets, model last, of each instance of one subcircuit of the netlist."""
     path = Path(netlist)
     if not path.is_file():
         raise NoiseError(f"{path}: no such file")
@@ -115,24 +116,28 @@ def amp_roles(netlist):
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    roles, inside = {}, False
+    instances, inside = {}, False
     for line in lines:
         words = line.split()
         if not words:
             continue
         head = words[0].lower()
         if head == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == AMP
+            inside = len(words) > 1 and words[1].lower() == cell
             continue
         if head == ".ends":
             inside = False
             continue
         if inside and head.startswith("x"):
-            nets = [word.lower() for word in words[1:] if "=" not in word]
-            roles[head] = amp_role(nets)
-    if not roles:
-        raise NoiseError(f"{path}: no subcircuit {AMP} with instances")
-    return roles
+            instances[head] = [word.lower() for word in words[1:] if "=" not in word]
+    if not instances:
+        raise NoiseError(f"{path}: no subcircuit {cell} with instances")
+    return instances
+
+
+def amp_roles(netlist):
+    """Role of each instance of pindra_amp, from its model and its gate net."""
+    return {name: amp_role(nets) for name, nets in subckt_instances(netlist, AMP).items()}
 
 
 def amp_role(nets):
@@ -153,6 +158,28 @@ def amp_role(nets):
     return "rest"
 
 
+def block_roles(netlist):
+    """Roles of the instances of the amplifier and of the feedback network, by block instance."""
+    network = {name: network_role(nets) for name, nets in subckt_instances(netlist, NETWORK).items()}
+    return {"xamp": amp_roles(netlist), "xfbnet": network}
+
+
+def network_role(nets):
+    """Rin joins an input pin to its summing node. The other resistors, but the short's gate
+    resistor and the tied-off dummies, and the tap switches are the feedback string."""
+    model = nets[-1]
+    if "res_" in model:
+        ends = set(nets[:2])
+        if ends in ({"inp", "sump"}, {"inn", "sumn"}):
+            return "rin"
+        if "cal" in ends or ends <= {"vss", "vdd"}:
+            return "rest"
+        return "feedback"
+    if "fet" in model and len(nets) >= 5 and nets[1].startswith("sel"):
+        return "feedback"
+    return "rest"
+
+
 def group_of(path, roles):
     parts = path.split(".")
     if path in SOURCE:
@@ -160,20 +187,15 @@ def group_of(path, roles):
     if parts[:2] != ["xdut", "xasm"] or len(parts) < 3:
         return "rest"
     block, leaf = parts[2], parts[3] if len(parts) > 3 else ""
-    if block in ("xrsp", "xrsn"):
+    if block == "xrser":
         return "series"
     if block == "xcmfb":
         return "cm_loop"
-    if block == "xfbnet":
-        if leaf in ("xrinp", "xrinn"):
-            return "rin"
-        if re.fullmatch(r"xrf\d[pn]|xs\d[pn]", leaf):
-            return "feedback"
-        return "rest"
-    if block == "xamp":
-        if leaf not in roles:
-            raise NoiseError(f"{path}: no instance {leaf} in {AMP} of the netlist")
-        return roles[leaf]
+    if block in ("xamp", "xfbnet"):
+        cell = AMP if block == "xamp" else NETWORK
+        if leaf not in roles.get(block, {}):
+            raise NoiseError(f"{path}: no instance {leaf} in {cell} of the netlist")
+        return roles[block][leaf]
     return "rest"
 
 
@@ -315,7 +337,7 @@ def main(argv=None):
     try:
         folder = args.folder or wrdata.in_run_folder("noise_50mhz.txt").parent
         temp_c = run_temperature(args.temp)
-        roles = amp_roles(folder / "cells.spice")
+        roles = block_roles(folder / "cells.spice")
         table = spot_table(read_spot(folder / "noise_50mhz.txt"), roles, temp_c)
         sweep = sweep_table(folder / "noise_sweep.dat", temp_c)
         write_groups(folder / "noise_groups.txt", table)

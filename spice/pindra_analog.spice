@@ -1,4 +1,4 @@
-* pindra_analog: every analog block, the 50 ohm series resistors and estimated wire loads
+* pindra_analog: every analog block, the follower well junctions and estimated wire loads
 
 * The assembly with both loops brought out: sumf is the feedback network's end of each
 * summing node and suma the pair's, fout the follower's end of each output and out the rest.
@@ -14,9 +14,7 @@ xtrim xp xn t0 t1 t2 t3 t4 t5 cal vbn vdd vss pindra_trim
 xcomp outp outn clk cmp_en q vdd vss pindra_comp
 xpor vbn rst_n vdd vss pindra_por
 
-* series resistors, 50.4 ohm
-xrsp outp loadp vss sky130_fd_pr__res_high_po w=40 l=4.9
-xrsn outn loadn vss sky130_fd_pr__res_high_po w=40 l=4.9
+xrser outp outn loadp loadn vss pindra_rser
 
 * follower well junctions, from the drawn wells of pindra_amp
 * Magic gives each isolated p-well and deep n-well a linear area capacitance but no diode, so

@@ -1,6 +1,7 @@
 import math
 import os
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -28,7 +29,9 @@ def spot_file(path, parts, frequency=50e6, total=None, generators=True):
 
 
 def nf(path, temp_c, roles=None):
-    return noise_table.spot_table(noise_table.read_spot(path), roles or {}, temp_c)
+    if roles is None:
+        roles = noise_table.block_roles(Path(__file__).parent / "cases" / ROLES_NETLIST)
+    return noise_table.spot_table(noise_table.read_spot(path), roles, temp_c)
 
 
 def refuses(result):
@@ -80,11 +83,15 @@ def test_generators_are_not_counted_twice(tmp_path):
 
 
 def test_devices_are_grouped_by_block(tmp_path, cases):
-    roles = noise_table.amp_roles(cases / ROLES_NETLIST)
+    roles = noise_table.block_roles(cases / ROLES_NETLIST)
     parts = {
         "rsp": 1e-9, "rsn": 1e-9,
         "r.xdut.xasm.xfbnet.xrinp.rbody": 3e-9, "r.xdut.xasm.xfbnet.xrinp.rhead": 4e-9,
         "r.xdut.xasm.xfbnet.xrf4n.rbody": 2e-9,
+        "r.xdut.xasm.xfbnet.x10.rbody": 1e-9,
+        "r.xdut.xasm.xfbnet.x7.rbody": 0.5e-9,
+        "r.xdut.xasm.xfbnet.x8.rbody": 0.0,
+        "r.xdut.xasm.xfbnet.x9.rbody": 0.03e-9,
         "m.xdut.xasm.xfbnet.xs3p.msky130_fd_pr__nfet_01v8": 1e-10,
         "m.xdut.xasm.xfbnet.xsh.msky130_fd_pr__nfet_01v8_lvt": 1e-10,
         "m.xdut.xasm.xamp.xm3.msky130_fd_pr__nfet_01v8_lvt": 1.5e-9,
@@ -95,22 +102,24 @@ def test_devices_are_grouped_by_block(tmp_path, cases):
         "r.xdut.xasm.xamp.x37.rbody": 0.1e-9,
         "m.xdut.xasm.xamp.xm10.msky130_fd_pr__nfet_01v8": 0.0,
         "r.xdut.xasm.xcmfb.xrap.rbody": 0.05e-9,
-        "r.xdut.xasm.xrsp.rbody": 0.6e-9,
+        "r.xdut.xasm.xrser.x1.rbody": 0.6e-9,
         "rl": 0.7e-9,
     }
     table = nf(spot_file(tmp_path / "spot.txt", parts), 27.0, roles)
     groups = {name: math.sqrt(power) for name, power in table["groups"].items()}
     assert groups["source"] == pytest.approx(math.sqrt(2) * 1e-9)
-    assert groups["rin"] == pytest.approx(5e-9)
-    assert groups["feedback"] == pytest.approx(math.sqrt(4e-18 + 1e-20))
+    assert groups["rin"] == pytest.approx(math.sqrt(25e-18 + 1e-18))
+    assert groups["feedback"] == pytest.approx(math.sqrt(4e-18 + 1e-20 + 0.25e-18))
     assert groups["input_pair"] == pytest.approx(1.5e-9)
     assert groups["loads"] == pytest.approx(1.2e-9)
     assert groups["followers"] == pytest.approx(math.sqrt(0.04e-18 + 0.09e-18))
     assert groups["tail"] == pytest.approx(math.sqrt(0.16e-18 + 0.01e-18))
     assert groups["cm_loop"] == pytest.approx(0.05e-9)
     assert groups["series"] == pytest.approx(0.6e-9)
-    assert groups["rest"] == pytest.approx(math.sqrt(0.49e-18 + 1e-20))
+    assert groups["rest"] == pytest.approx(math.sqrt(0.49e-18 + 1e-20 + 0.0009e-18))
     assert table["placed"]["xdut.xasm.xfbnet.xrinp"] == "rin"
+    assert table["placed"]["xdut.xasm.xfbnet.x10"] == "rin"
+    assert table["placed"]["xdut.xasm.xfbnet.x8"] == "rest"
 
 
 def test_sweep_gives_the_curve(tmp_path, wrdata):
@@ -203,7 +212,7 @@ def test_missing_source_resistor_fails(tmp_path):
 
 
 def test_amp_device_not_in_netlist_fails(tmp_path, cases):
-    roles = noise_table.amp_roles(cases / ROLES_NETLIST)
+    roles = noise_table.block_roles(cases / ROLES_NETLIST)
     path = spot_file(tmp_path / "spot.txt", {"rsp": 1e-9, "rsn": 1e-9,
                                              "m.xdut.xasm.xamp.xm99.msky130_fd_pr__nfet_01v8": 1e-9})
     with pytest.raises(noise_table.NoiseError, match="xm99"):
@@ -215,6 +224,22 @@ def test_netlist_without_amp_fails(tmp_path):
     netlist.write_text(".subckt pindra_cmfb a b\nxm a b a a sky130_fd_pr__nfet_01v8\n.ends\n")
     with pytest.raises(noise_table.NoiseError, match="pindra_amp"):
         noise_table.amp_roles(netlist)
+
+
+def test_network_device_not_in_netlist_fails(tmp_path, cases):
+    roles = noise_table.block_roles(cases / ROLES_NETLIST)
+    path = spot_file(tmp_path / "spot.txt", {"rsp": 1e-9, "rsn": 1e-9,
+                                             "r.xdut.xasm.xfbnet.x99.rbody": 1e-9})
+    with pytest.raises(noise_table.NoiseError, match="x99"):
+        nf(path, 27.0, roles)
+
+
+def test_netlist_without_network_fails(tmp_path, cases):
+    netlist = tmp_path / "cells.spice"
+    text = (cases / ROLES_NETLIST).read_text()
+    netlist.write_text(text[:text.index(".subckt pindra_fbnet")])
+    with pytest.raises(noise_table.NoiseError, match="pindra_fbnet"):
+        noise_table.block_roles(netlist)
 
 
 def test_garbled_groups_file_fails(tmp_path):

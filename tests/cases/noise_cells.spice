@@ -15,3 +15,14 @@ X37 tail t1 vss sky130_fd_pr__res_high_po w=20 l=6.9
 X259 xp vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 Cw0 outn vbn 1.36575e-14
 .ends pindra_amp
+.subckt pindra_fbnet inp inn sump sumn outp outn sel0 sel1 sel2 sel3 cal vdd vss
+xrinp inp sump vss sky130_fd_pr__res_high_po w=13.56 l=34.5
+xrf4n a_tap2n tap3n vss sky130_fd_pr__res_high_po w=13.56 l=70.5
+xs3p tap3p sel3 outp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8
+xsh sump calg sumn vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12
+X7 sumn a_tap0n vss sky130_fd_pr__res_high_po w=13.56 l=37.4
+X8 vss vss vss sky130_fd_pr__res_high_po w=13.56 l=37.4
+X9 cal calg vss sky130_fd_pr__res_high_po w=0.35 l=53
+X10 inn sumn vss sky130_fd_pr__res_high_po w=13.56 l=34.5
+Cw1 sump vss 1.2e-14
+.ends pindra_fbnet
