@@ -29,6 +29,7 @@ COMPARATOR_COPIES = 12
 COMPARATOR_SEED = 11
 
 ANALOG = ROOT / "spice" / "pindra_analog.spice"
+TRIM = ROOT / "spice" / "pindra_trim.spice"
 
 
 # log lines that void a run even when ngspice exits with 0
@@ -127,6 +128,10 @@ xd0 d0p d0n 0 0 0 0 0 0 0 vbd vdd 0 pindra_trim
 xd63 d63p d63n vdd vdd vdd vdd vdd vdd 0 vbd vdd 0 pindra_trim
 xdh dhp dhn 0 0 0 0 0 0 vdd vbd vdd 0 pindra_trim
 
+* one DAC unit on its own for its gm/ID, because a drawn DAC's devices are renumbered
+vdu du 0 1.1
+@UNIT@
+
 .csparam supply={vdd}
 
 .control
@@ -151,6 +156,7 @@ while k < 4
   alter vd63n dc = vgain
   alter vdhp dc = vgain
   alter vdhn dc = vgain
+  alter vdu dc = vgain
   op
   let rin = (v(iap) - v(sap)) / (-i(viap))
 @TAP@
@@ -489,12 +495,22 @@ def gm_lines(devices):
     return "\n".join(lines)
 
 
+def unit_line():
+    """The trim DAC's first unit source as a lone instance, sized as in the DAC's schematic."""
+    for line in TRIM.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == "xu0_0":
+            sizes = " ".join(word for word in words if "=" in word)
+            return f"xunit du vbd 0 0 {words[-1 - len(sizes.split())]} {sizes}"
+    raise BenchError(f"{TRIM}: no unit source xu0_0")
+
+
 def block_runs(env, directory, netlist_text):
     devices = core_devices(netlist_text)
     save = " ".join(f"@m.xa.xamp.{d['instance']}.msky130_fd_pr__{d['model']}[gm]" for d in devices.values())
-    unit = "@m.xd63.xu0_0.msky130_fd_pr__nfet_01v8"
+    unit = "@m.xunit.msky130_fd_pr__nfet_01v8"
     deck = fill(BLOCK_DECK, HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], ANALOG=ANALOG,
-                CONTROLS=CONTROLS, SELECT=SELECT_SETTING.rstrip("\n"),
+                CONTROLS=CONTROLS, SELECT=SELECT_SETTING.rstrip("\n"), UNIT=unit_line(),
                 GM=gm_lines(devices).replace("    ", "  "),
                 UNITGM=(f"    let unit_gm_id = {unit}[gm] / {unit}[id]\n"
                         "    echo \"unit_gm_over_id = $&unit_gm_id\""),
@@ -573,7 +589,7 @@ def comparator_run(env, directory):
 
 def closed_loop_run(env, directory):
     deck = fill(CLOSED_DECK, HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], ANALOG=ANALOG,
-                CONTROLS=CONTROLS, SELECT=SELECT_SETTING.rstrip("\n"), SPOT=f"{SPOT_HZ:.6g}")
+                CONTROLS=CONTROLS, SELECT=SELECT_SETTING.rstrip("\n"), UNIT=unit_line(), SPOT=f"{SPOT_HZ:.6g}")
     log = run_deck(directory, "closed", deck)
     values = printed(log, "closed.sp")
     return [(take(values, f"sim_gain{k}", "closed.sp"), take(values, f"sim_phase{k}", "closed.sp"))
