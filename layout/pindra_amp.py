@@ -2,8 +2,8 @@
 
 import sys
 
-from draw import (HEAD_GAP, HEAD_HEIGHT, SD, Row, begin, centred_row, cuts, drop, label, rect,
-                  ring, stack, write)
+from draw import (HEAD_GAP, HEAD_HEIGHT, SD, Row, begin, centred_row, cuts, drop, label, mark,
+                  rect, ring, stack, write)
 
 # Device sizes, in um. Each MOS finger has the schematic's width per finger.
 SIZES = {
@@ -189,6 +189,10 @@ for sign, (gate_net, out_net) in ((-1, ("xp", "outp")), (1, ("xn", "outn"))):
     capm = (capm_right - cap["w"], sink_bottom - 2.0 - cap["l"], capm_right, sink_bottom - 2.0) if sign < 0 else \
         (capm_right, sink_bottom - 2.0 - cap["l"], capm_right + cap["w"], sink_bottom - 2.0)
     rect("capm", *capm)
+    side = out_net[-1]
+    mark(f"follower {side}", outer)
+    mark(f"sink {side}", base)
+    mark(f"Cc {side}", capm)
     plate = (capm[0] - 0.2, capm[1] - 0.2, capm[2] + 0.2, capm[3] + 0.2)
     rect("met3", *plate)
     rect("met3", *((plate[2], capm[1], trunk_vss[1], capm[3]) if sign < 0 else (trunk_vss[0], capm[1], plate[0], capm[3])))
@@ -309,6 +313,10 @@ for span in both_sides("vcmfb"):
 label("vdd", "met3", sum(TRUNK["vdd"]) / 2, LOAD_Y[1])
 label("vss", "met3", sum(TRUNK["vss"]) / 2, PAIR_Y)
 label("vcmfb", "met3", sum(TRUNK["vcmfb"]) / 2, LOAD_Y[1])
+
+mark("input pair", pair_ring)
+mark("PMOS loads", load_ring)
+mark("tail string and switches", (-string_ring[2], string_ring[1], string_ring[2], string_ring[3]))
 
 box = write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/pindra_amp.gds")
 print(f"pindra_amp: {box[1][0] - box[0][0]:.2f} x {box[1][1] - box[0][1]:.2f} um")
