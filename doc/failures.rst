@@ -182,3 +182,22 @@ at 1017 ohm against 50 ohm a side, the input resistors alone put the figure near
 its matching, stays the same. In ``signoff sim`` runs of ac, loop, cmloop, noise and model at
 the four corners the noise figure fell to 13.42 to 15.54 dB, the bandwidth at slow_hot rose
 from 433 to 460 MHz, and the steps stayed within 3.94 to 4.09 dB.
+
+Implant spacing at the top of the trim DAC's array
+--------------------------------------------------
+
+The first drawing of ``pindra_trim`` failed KLayout's psdm.1 rule (0.38 um) at the top of the
+unit array, where the top row's tap strip and the ring's top side were 0.05 um apart in p
+implant. The ring's top side now abuts that tap strip, so the two implants merge.
+
+Gain-node capacitance of the drawn trim DAC
+-------------------------------------------
+
+The extracted DAC puts 120 fF on each gain node at ff, 1.98 V and 85 C, against 55 fF in the
+schematic (24 to 34 fF at the other corners, against 15 fF at typical). The wiring of xp and
+xn themselves is only 9 to 11 fF. The rest is the bit nodes' wiring, about 60 fF to vss and
+vbn, mostly the metal 2 tracks that must cross the array in every row, which the gain node
+sees whenever the steering switches are in triode, as they are at ff and 1.98 V. Ending each
+trunk at its last track took it from 124 to 120 fF. It is left as it is, because the gain
+nodes carry about 0.4 pF of the core's own wiring and the compensation capacitors, and the
+system rows are judged with it in place.
