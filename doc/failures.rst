@@ -201,3 +201,20 @@ sees whenever the steering switches are in triode, as they are at ff and 1.98 V.
 trunk at its last track took it from 124 to 120 fF. It is left as it is, because the gain
 nodes carry about 0.4 pF of the core's own wiring and the compensation capacitors, and the
 system rows are judged with it in place.
+
+A planted layout slip that LVS caught
+-------------------------------------
+
+The first planted fault for the feedback network's script drew each p-side Rf strip with the
+previous segment's length, an off-by-one in the strip loop, and was meant to be caught by the
+tap-ratio row alone. LVS failed it first, because the sign-off's LVS compares each resistor's
+width and length within 1%, so only the body terminal is left out of the comparison. The
+planted fault is now a slip that stays inside that tolerance: the lengths are put on the grid
+with ``round()`` to the whole micron, which moves the tap ratios by 0.86 to 0.92% against the
+row's 0.5%.
+
+Switch rows inside the feedback network's bus zone
+--------------------------------------------------
+
+The first placement of the tap switches put their rows inside the metal 3 bus zone under the
+resistor array. The rows' height is now taken from the lowest bus.
