@@ -12,7 +12,7 @@ import klayout.lay as lay
 parser = argparse.ArgumentParser()
 parser.add_argument("gds", nargs="?", default="build/gds/pindra_amp.gds")
 parser.add_argument("png", nargs="?", default="doc/pindra_amp_layout.png")
-parser.add_argument("--width", type=int, default=900)
+parser.add_argument("--size", type=int, default=900, help="pixels along the longer side")
 args = parser.parse_args()
 
 gds = Path(args.gds)
@@ -73,7 +73,9 @@ bar.fmt = f"{length} um"
 view.insert_annotation(bar)
 
 view.zoom_box(db.DBox(box.left - margin, box.bottom - 2.5 * margin, box.right + margin, box.top + 1.5 * margin))
-height = int(args.width * (box.height() + 4 * margin) / (box.width() + 2 * margin))
+span_x, span_y = box.width() + 2 * margin, box.height() + 4 * margin
+scale = args.size / max(span_x, span_y)
+width, height = math.ceil(span_x * scale), math.ceil(span_y * scale)
 Path(args.png).parent.mkdir(parents=True, exist_ok=True)
-view.save_image(args.png, args.width, math.ceil(height))
-print(f"wrote {args.png} ({args.width} x {height})")
+view.save_image(args.png, width, height)
+print(f"wrote {args.png} ({width} x {height})")

@@ -142,7 +142,7 @@ The project needs the sign-off command `signoff`, installed on this machine with
 | `make` | builds the logic for d_cosim, draws and extracts the core, then runs calibration, AC and HD3 at the typical corner and prints their figures |
 | `make test` | what CI runs: the build, the layout, the pytest tests, `signoff run signoff/pindra_amp.toml` and `signoff run signoff/pindra.toml` |
 | `make layout` | writes `build/gds/pindra_amp.gds` from `layout/pindra_amp.py` |
-| `make layout-png` | redraws `doc/pindra_amp_layout.png` from the GDS with KLayout's Python module |
+| `make layout-png` | redraws `doc/<block>_layout.png` for every drawn block from its GDS with KLayout's Python module |
 | `make extract` | extracts the core with Magic through `signoff extract` and merges its fingers into `build/merged/pindra_amp.spice` |
 | `make crossings` | runs the block benches at the crossings and rewrites `doc/crossings.rst` (outside CI, about 20 CPU minutes) |
 | `make gmid` | writes the gm/ID tables to `build/gmid/` |
