@@ -95,23 +95,35 @@ figures and result.
 
 ## Layout
 
+Every block whose matching sets a figure is drawn by a short gdstk script in `layout/`, on the
+primitives of `layout/draw.py`, and takes its device sizes from its own schematic, so a size is
+typed once. `make layout` writes each GDS to `build/gds/`. Each drawn block has a configuration
+of its own, `signoff/<block>.toml`, with the four corners and one or two rows on the block
+alone, and every system bench simulates its Magic extraction (capacitance only).
+
+| Block | Cell (um) | Matching | Row of its own |
+|---|---|---|---|
+| pindra_amp | 151.00 x 90.97 | common-centroid ABBA input pair with end dummies, four interdigitated load rows, followers each in a p-well over deep n-well | open-loop gain at 20 MHz, at least 24 dB |
+| pindra_fbnet | 176.97 x 137.77 | every Rin and Rf strip 13.56 um wide with one head shape, p and n strips interleaved in one row with a dummy at each end, tap switches mirrored about the short | extracted tap ratios within 0.5% of the schematic's |
+| pindra_trim | 53.29 x 79.11 | 8 by 8 common-centroid unit array, each bit point-symmetric about the centre, a ring of 36 dummy units, switch pairs mirrored between xp and xn | largest code step at most 1.5 LSB and smallest at least 0.5 LSB, 8 samples a corner |
+| pindra_comp | 26.25 x 92.65 | input pair and both cross-coupled pairs common-centroid, halves mirrored about the vertical axis, one symmetric clock line | decision at 1 mV within 8 ns, no wrong decision |
+| pindra_rser | 22.22 x 86.25 | the two 50 ohm resistors side by side, 40 um wide, with wide metal to the pins | differential resistance at 20 MHz, 85 to 122 ohm |
+
+Each configuration reports zero DRC errors in KLayout and in Magic (antenna rules are not run)
+and an LVS match in netgen. Magic extracts each finger as its own transistor, which made the
+system benches about ten times slower, so `scripts/merge_fingers.py` merges the parallel
+fingers of a device drawn as one multi-finger transistor and keeps every extracted capacitor
+(`make extract`). The trim DAC's units are separate instances in the schematic, each with its
+own mismatch draw, and are simulated as extracted. Magic does not extract the junctions of the
+followers' isolated wells, so `pindra_analog` carries them beside the core, with the areas and
+perimeters of the drawn wells: p-well to deep n-well 451.34 um2 and 89.98 um a follower, deep
+n-well to substrate 565.08 um2 and 99.58 um.
+
 ![Layout of pindra_amp](doc/pindra_amp_layout.png)
 
-`layout/pindra_amp.py` draws the amplifier core with gdstk, and `make layout` writes
-`build/gds/pindra_amp.gds`. The input pair is a common-centroid ABBA row with a dummy at each
-end, the PMOS loads are four interdigitated rows, the tail is a res_high_po string with its
-gain-setting switches, and each follower sits in its own p-well over deep n-well inside its
-own ring, with its body strapped to its source in metal. The cell is 151.00 by 90.97 um
-(13,737 um2). `signoff run signoff/pindra_amp.toml` reports zero DRC errors in KLayout and in
-Magic (antenna rules are not run), an LVS match in netgen, and the open-loop gain above.
+![Layout of pindra_fbnet](doc/pindra_fbnet_layout.png)
 
-Magic extracts each finger as its own transistor, which made the system benches about ten
-times slower. `scripts/merge_fingers.py` merges parallel fingers into one multi-finger device
-and keeps every extracted capacitor, and the system benches simulate that netlist
-(`make extract`). Magic does not extract the junctions of the isolated wells, so
-`pindra_analog` carries them beside the core, with the areas and perimeters of the drawn
-wells: p-well to deep n-well 451.34 um2 and 89.98 um a follower, deep n-well to substrate
-565.08 um2 and 99.58 um.
+<img src="doc/pindra_trim_layout.png" alt="Layout of pindra_trim" height="400"> <img src="doc/pindra_comp_layout.png" alt="Layout of pindra_comp" height="400"> <img src="doc/pindra_rser_layout.png" alt="Layout of pindra_rser" height="400">
 
 ## Power-up
 
