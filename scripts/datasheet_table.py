@@ -17,7 +17,7 @@ SOURCES = {
     "sar_reset": "RTL, Icarus",
     "sar_flow": "routed logic, OpenROAD",
 }
-TRANSISTORS = "transistors, core extracted"
+TRANSISTORS = "transistors, drawn blocks extracted"
 
 
 class TableError(Exception):

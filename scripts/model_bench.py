@@ -451,14 +451,22 @@ def core_devices(netlist_text):
 
 
 def network_resistors(netlist_text):
-    """Width and length of Rin and of every Rf segment on the positive side."""
+    """Width and length of Rin and of every Rf segment on the positive side, found by their
+    ends, because a drawn network's devices are renumbered."""
+    ends = {frozenset(("inp", "sump")): "in", frozenset(("sump", "tap0p")): "f1",
+            frozenset(("tap0p", "tap1p")): "f2", frozenset(("tap1p", "tap2p")): "f3",
+            frozenset(("tap2p", "tap3p")): "f4"}
     resistors = {}
     for line in subcircuit(netlist_text, "pindra_fbnet"):
         fields = line.split()
-        name = fields[0].lower()
-        if re.fullmatch(r"xr(in|f\d)p", name):
-            resistors[name[2:-1]] = instance_size(fields)
-    if "in" not in resistors or not any(key.startswith("f") for key in resistors):
+        if not fields[0].lower().startswith("x") or len(fields) < 5 or "res_" not in fields[4].lower():
+            continue
+        name = ends.get(frozenset((fields[1].lower(), fields[2].lower())))
+        if name:
+            if name in resistors:
+                raise BenchError(f"pindra_fbnet: two resistors for segment {name}")
+            resistors[name] = instance_size(fields)
+    if "in" not in resistors or "f1" not in resistors:
         raise BenchError("pindra_fbnet: no Rin or Rf segments found")
     return resistors
 

@@ -67,15 +67,19 @@ def corner_runs(run, bench, wanted=CORNERS):
     return {corner: found[corner] for corner in CORNERS if corner in found}
 
 
+DRAWN = ("pindra_amp", "pindra_fbnet", "pindra_trim", "pindra_comp", "pindra_rser")
+
+
 def netlist_of(folders):
-    """How the core was simulated, from the cell header that signoff writes into each run."""
+    """How the drawn blocks were simulated, from the cell headers that signoff writes into each run."""
     kinds = set()
     for folder in folders:
         cells = Path(folder) / "cells.spice"
         if not cells.is_file():
             raise PlotError(f"{cells}: no such file")
-        extracted = re.search(r"(?m)^\* pindra_amp, extracted", cells.read_text(errors="replace"))
-        kinds.add("core extracted" if extracted else "schematic")
+        text = cells.read_text(errors="replace")
+        extracted = all(re.search(rf"(?m)^\* {cell}, extracted", text) for cell in DRAWN)
+        kinds.add("drawn blocks extracted" if extracted else "schematic")
     return " and ".join(sorted(kinds))
 
 

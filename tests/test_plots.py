@@ -8,7 +8,10 @@ import pytest
 import noise_table
 import plots
 
-EXTRACTED = "* The cells of bench x\n* pindra_amp, extracted by the project\n.subckt pindra_amp a b\n.ends\n"
+DRAWN = ("pindra_amp", "pindra_fbnet", "pindra_trim", "pindra_comp", "pindra_rser")
+EXTRACTED = "* The cells of bench x\n" + "".join(
+    f"* {cell}, extracted by the project\n.subckt {cell} a b\n.ends\n" for cell in DRAWN)
+ONE_DRAWN = "* The cells of bench x\n* pindra_amp, extracted by the project\n.subckt pindra_amp a b\n.ends\n"
 SCHEMATIC = "* The cells of bench x\n* pindra_amp\n.subckt pindra_amp a b\n.ends\n"
 
 
@@ -105,9 +108,10 @@ def test_corner_of_folder(name, corner):
 def test_netlist_is_read_from_the_run(tmp_path):
     extracted = run_folder(tmp_path, "ac", "typical")
     schematic = run_folder(tmp_path, "ac", "slow", SCHEMATIC)
-    assert plots.netlist_of([extracted]) == "core extracted"
+    assert plots.netlist_of([extracted]) == "drawn blocks extracted"
     assert plots.netlist_of([schematic]) == "schematic"
-    assert plots.netlist_of([extracted, schematic]) == "core extracted and schematic"
+    assert plots.netlist_of([extracted, schematic]) == "drawn blocks extracted and schematic"
+    assert plots.netlist_of([run_folder(tmp_path, "ac", "fast", ONE_DRAWN)]) == "schematic"
     (schematic / "cells.spice").unlink()
     with pytest.raises(plots.PlotError):
         plots.netlist_of([schematic])

@@ -24,14 +24,15 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 |---|---|---|
 | pindra_amp | `spice/pindra_amp.spice` | input pair, PMOS loads, tail resistor string switched by the gain setting (sel0 to sel2), compensation caps, followers and their sinks; drawn in `layout/pindra_amp.py` |
 | pindra_cmfb | `spice/pindra_cmfb.spice` | output common-mode sense and error amplifier on the load gates |
-| pindra_fbnet | `spice/pindra_fbnet.spice` | Rin, tapped Rf strings, tap switches, calibration short |
-| pindra_trim | `spice/pindra_trim.spice` | 6-bit current-steering trim DAC with a half-LSB cell |
-| pindra_comp | `spice/pindra_comp.spice` | PMOS-input StrongARM comparator with SR latch |
+| pindra_fbnet | `spice/pindra_fbnet.spice` | Rin, tapped Rf strings, tap switches, calibration short; drawn in `layout/pindra_fbnet.py` |
+| pindra_trim | `spice/pindra_trim.spice` | 6-bit current-steering trim DAC with a half-LSB cell; drawn in `layout/pindra_trim.py` |
+| pindra_comp | `spice/pindra_comp.spice` | PMOS-input StrongARM comparator with SR latch; drawn in `layout/pindra_comp.py` |
 | pindra_bias | `spice/pindra_bias.spice` | bias mirror reference and output common-mode reference |
 | pindra_por | `spice/pindra_por.spice` | power-on detector |
 | pindra_ctrl | `rtl/pindra_ctrl.sv` | power-up wait, SAR, gain decode, comparator enable; testbenches in `tb/`, flow settings in `flow/pindra_ctrl/` |
 | model | `model/pindra_model.py` | closed-loop gain, offset before and after trim, calibration yield and thermal noise, with parameters from block runs (`scripts/model_bench.py`) |
-| pindra_analog | `spice/pindra_analog.spice` | every analog block as `pindra_assembly`, whose loop can be opened by the loop benches, with the series resistors, the follower well junctions and the estimated loads of the wires outside the core |
+| pindra_rser | `spice/pindra_rser.spice` | the two 50 ohm series resistors; drawn in `layout/pindra_rser.py` |
+| pindra_analog | `spice/pindra_analog.spice` | every analog block as `pindra_assembly`, whose loop can be opened by the loop benches, with the follower well junctions and the estimated loads of the wires from the series resistors to the pins |
 | pindra | `spice/pindra.spice` | pindra_analog with the logic in d_cosim, bridges and kit buffers |
 
 ## Results
@@ -151,11 +152,11 @@ The project needs the sign-off command `signoff`, installed on this machine with
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim, draws and extracts the core, then runs calibration, AC and HD3 at the typical corner and prints their figures |
-| `make test` | what CI runs: the build, the layout, the pytest tests, `signoff run signoff/pindra_amp.toml` and `signoff run signoff/pindra.toml` |
-| `make layout` | writes `build/gds/pindra_amp.gds` from `layout/pindra_amp.py` |
+| `make` | builds the logic for d_cosim, draws and extracts the drawn blocks, then runs calibration, AC and HD3 at the typical corner and prints their figures |
+| `make test` | what CI runs: the build, the layout, the pytest tests, `signoff run` on each drawn block's configuration and then on `signoff/pindra.toml` |
+| `make layout` | writes `build/gds/<block>.gds` of every drawn block from its script in `layout/` |
 | `make layout-png` | redraws `doc/<block>_layout.png` for every drawn block from its GDS with KLayout's Python module |
-| `make extract` | extracts the core with Magic through `signoff extract` and merges its fingers into `build/merged/pindra_amp.spice` |
+| `make extract` | extracts every drawn block with Magic through `signoff extract` and writes the netlists that the system benches simulate to `build/merged/`, with the fingers merged where the schematic draws one multi-finger device |
 | `make crossings` | runs the block benches at the crossings and rewrites `doc/crossings.rst` (outside CI, about 20 CPU minutes) |
 | `make gmid` | writes the gm/ID tables to `build/gmid/` |
 | `make plots` | runs `ac`, `loop`, `hd3` and `noise` at the four corners and redraws the plots in `doc/` from them and from the whole run of `make signoff` (needs matplotlib) |
