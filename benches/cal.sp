@@ -33,11 +33,11 @@ cln loadn 0 1p
 
 * The kit's well diodes beside the core hold an inner node behind a series resistance so small
 * that its time constant is far below a picosecond. The pure trapezoidal rule leaves such a node
-* ringing from point to point, so some runs held 15 ps steps and passed 10 minutes. xmu 0.3
-* damps it (0.4 still let the step collapse at a logic edge in one mismatch sample with every
-* matching block extracted). trtol goes back to SPICE's 7, where XSPICE would lower it to 1 for
-* the logic's bridges.
-.option xmu=0.3
+* ringing from point to point, so some runs held 15 ps steps and passed 10 minutes. xmu 0.35
+* damps it. With every matching block extracted, 0.4 let the step collapse at a logic edge in
+* one mismatch sample and 0.3 stalled another. trtol goes back to SPICE's 7, where XSPICE would
+* lower it to 1 for the logic's bridges.
+.option xmu=0.35
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ cln loadn 0 1p
 .csparam vsupply={vdd}
 
 * integration settings of the cal bench, which damp the ringing of the well diodes' inner nodes
-.option xmu=0.3
+.option xmu=0.35
 
 .control
 set num_threads=1

@@ -226,8 +226,10 @@ The first whole run with the feedback network, trim DAC and comparator extracted
 the 16 ``cal`` runs (slow, 85 C, sample 2): the step fell to 2.5e-22 s at 7.69 us, on a rising
 clock edge, at the output of the logic's bridge, and ngspice stopped the run. The same run with
 a maximum step of 200 ps failed at the same point, and with ``xmu`` at 0.3 in place of 0.4 it
-ran through in 97 s with the same code (40) and 23 codes of margin. ``cal`` and ``startup`` now
-use 0.3, which damps the trapezoidal rule a little more. The same whole run stopped the
-``startup`` run of slow sample 2 at its 10 minute limit. With ``xmu`` at 0.3 it ran through in
-8.3 minutes alone (slow and sample 1 take about 3.5), settled at once and trimmed to 0.05 mV,
-so its limit is now 20 minutes.
+ran through in 97 s with the same code (40) and 23 codes of margin. The same whole run stopped
+the ``startup`` run of slow sample 2 at its 10 minute limit; with 0.3 it ran through in 8.3
+minutes alone (slow and sample 1 take about 3.5), settled at once and trimmed to 0.05 mV. The
+clean-clone CI run with 0.3 then stalled sample 8 of ``cal`` at slow and 85 C past 10 minutes,
+which ran in about 2 minutes with 0.4 or 0.35. With 0.35 both samples run through (sample 2 in
+86 s, code 40 again), so ``cal`` and ``startup`` use 0.35, and ``startup`` may take 20 minutes.
+Every other ``cal`` run of that CI took 90 to 135 s.
