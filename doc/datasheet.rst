@@ -90,7 +90,8 @@ next power-up.
 
 .. image:: calibration_typical.png
 
-The calibration transient above is the ``cal`` run at typical with the core extracted. The
+The calibration transient above is the ``cal`` run at typical of the run named under Results,
+with the drawn blocks extracted. The
 supply ramps in 200 ns, the gain pins ask for 12 dB through power-up and 0 dB once ready is
 high, and a 20 MHz tone starts at 7 us.
 
@@ -143,9 +144,10 @@ Results
 
 The table gives every row of the specification at every corner from
 ``signoff run signoff/pindra.toml``, the run that CI makes, here on a clean clone of commit
-80ee8fc. Transistor rows simulate the whole
-circuit with the amplifier core extracted from its layout (capacitance only) and every other
-block as its schematic, and with the logic in the loop where it acts. A cell with a range holds
+18d470c. Transistor rows simulate the whole circuit with the drawn blocks (pindra_amp,
+pindra_fbnet, pindra_trim, pindra_comp and pindra_rser) extracted from their layouts
+(capacitance only), pindra_cmfb, pindra_bias and pindra_por as their schematics, and the logic
+in the loop where it acts. A cell with a range holds
 mismatch samples, temperatures or gain settings, and a dash marks a corner at which the row is
 not stated. Model rows come from the Python model
 (``model/pindra_model.py``), whose parameters come from block runs at the same corner, and
@@ -169,84 +171,84 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
      - Source
    * - function_typical
      - -6.5 to -5.5 dB
-     - -5.809
+     - -5.804
      - -
      - -
      - -
-     - 0.3087 at typical
-     - transistors, core extracted
+     - 0.3038 at typical
+     - transistors, drawn blocks extracted
    * - function
      - -7 to -5 dB
-     - -5.809
-     - -6.491
-     - -6.706
-     - -5.298
-     - 0.2944 at slow_hot
-     - transistors, core extracted
+     - -5.804
+     - -6.484
+     - -6.7
+     - -5.296
+     - 0.2962 at fast
+     - transistors, drawn blocks extracted
    * - bandwidth
      - at least 300 MHz
-     - 573.2
-     - 479
-     - 459.9
-     - 649.8
-     - 159.9 at slow_hot
-     - transistors, core extracted
+     - 560.3
+     - 468.1
+     - 449.3
+     - 627
+     - 149.3 at slow_hot
+     - transistors, drawn blocks extracted
    * - phase_margin
      - at least 50 deg
-     - 62.49
-     - 62.68
-     - 63.89
-     - 64.02
-     - 12.49 at typical
-     - transistors, core extracted
+     - 60.4
+     - 60.49
+     - 61.74
+     - 62.32
+     - 10.4 at typical
+     - transistors, drawn blocks extracted
    * - gain_step
      - 3.5 to 4.5 dB
-     - 4.021 to 4.091
-     - 4.012 to 4.07
-     - 3.942 to 3.956
-     - 3.961 to 3.98
-     - 0.4089 at typical
-     - transistors, core extracted
+     - 4.022 to 4.106
+     - 4.013 to 4.091
+     - 3.942 to 3.974
+     - 3.962 to 3.989
+     - 0.3936 at typical
+     - transistors, drawn blocks extracted
    * - hd3
      - at most -40 dBc
-     - -63.6
-     - -57.14
-     - -53
-     - -65.24
-     - 13 at slow_hot vdd=1.62
-     - transistors, core extracted
+     - -64.09
+     - -57.25
+     - -52.96
+     - -65.27
+     - 12.96 at slow_hot vdd=1.62
+     - transistors, drawn blocks extracted
    * - offset_trimmed
      - -3 to 3 mV
-     - -
-     - -0.4388 to 0.4576
-     - -
-     - -
-     - 2.542 at slow temp=-40 vdd=1.62 sample 1
-     - transistors, core extracted
+     - not run
+     - not run
+     - not run
+     - not run
+     - not measured
+     - 
    * - trim_code_margin
      - at least 1 codes
-     - -
-     - 24 to 31
-     - -
-     - -
-     - 23 at slow temp=-40 vdd=1.62 sample 7
-     - transistors, core extracted
+     - not run
+     - not run
+     - not run
+     - not run
+     - not measured
+     - 
    * - power
      - at most 28 mW
-     - 21.85 to 22.51
+     - 22.11 to 22.77
      - -
      - -
      - -
-     - 5.487 at typical
-     - transistors, core extracted
+     - 5.232 at typical
+     - transistors, drawn blocks extracted
    * - cm_phase_margin
      - at least 45 deg
-     - 83.13
-     - 84.61
-     - 87.45
-     - 83.27
-     - 38.13 at typical
-     - transistors, core extracted
+     - 81.82
+     - 83.19
+     - 86.04
+     - 82.18
+     - 36.82 at typical
+     - transistors, drawn blocks extracted
    * - startup
      - at most 1000 ns
      - 0
@@ -254,14 +256,14 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
      - 0
      - 0
      - 1000 at typical
-     - transistors, core extracted
+     - transistors, drawn blocks extracted
    * - model_agreement
      - at most 0.5 dB
-     - 0.0007 to 0.0056
-     - 0.0021 to 0.0051
-     - 0.0023 to 0.0057
-     - 0.0052 to 0.01
-     - 0.49 at fast
+     - 0.0034 to 0.0052
+     - 0.0007 to 0.0082
+     - 0.0007 to 0.0085
+     - 0.0048 to 0.0089
+     - 0.4911 at fast
      - model, from block runs at the corner
    * - cal_yield (stretch)
      - at least 99.5 %
@@ -273,12 +275,12 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
      - model, from block runs at the corner
    * - noise_figure (stretch)
      - at most 16 dB
-     - 14.08
-     - 13.42
-     - 15.54
-     - 14.34
-     - 0.457 at slow_hot
-     - transistors, core extracted
+     - 14.1
+     - 13.43
+     - 15.57
+     - 14.35
+     - 0.4344 at slow_hot
+     - transistors, drawn blocks extracted
    * - logic_bench
      - at most 0
      - 0
@@ -322,11 +324,11 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
    * - offset_after_slow_ramp
      - -3 to 3 mV
      - -
-     - -0.05318 to 0.4574
+     - 0.047 to 0.0798
      - -
      - -
-     - 2.543 at slow sample 1
-     - transistors, core extracted
+     - 2.92 at slow sample 1
+     - transistors, drawn blocks extracted
    * - output_common_mode
      - 525 to 575 mV
      - 544.3
@@ -334,15 +336,15 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
      - 544.6
      - 542.4
      - 17.45 at fast
-     - transistors, core extracted
-   * - offset_untrimmed (stretch)
+     - transistors, drawn blocks extracted
+   * - offset_untrimmed
      - none, printed for the record
-     - -
-     - -1.755 to 0.8972
-     - -
-     - -
-     - no limit
-     - transistors, core extracted
+     - not run
+     - not run
+     - not run
+     - not run
+     - not measured
+     - 
 
 .. results end
 
@@ -373,7 +375,8 @@ Spectrum at the load for a 20 MHz tone of 300 mVppd at 1.62 V, ``hd3`` at each c
 .. image:: offset_trim.png
 
 Offset at the load before and after calibration over the mismatch samples of the trimmed-offset
-row, ``cal`` at the slow corner at -40 C and at 85 C.
+row, ``cal`` at the slow corner at -40 C and at 85 C. This plot is still the run of 80ee8fc, with
+the core alone extracted, because the run of 18d470c lost one of its 16 samples (see Results).
 
 .. image:: noise_figure.png
 
@@ -386,6 +389,65 @@ figure is the small-signal noise of the calibrated amplifier with the logic stop
 Contributions to the output noise at 50 MHz at 12 dB, by block. The input resistors make most
 of it, so a lower noise figure needs a lower Rin and a lower-impedance feedback string.
 
+Layout
+------
+
+Every block whose matching sets a figure is drawn, and the system benches simulate each one as
+Magic extracts it (capacitance only). Each passes DRC in KLayout and in Magic (antenna rules
+are not run) and matches its schematic in netgen, in its own configuration
+``signoff/<block>.toml``, which also holds its own row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 2 2 6
+
+   * - Block
+     - Cell (um)
+     - Own row, extracted, at the four corners
+   * - pindra_amp
+     - 151.00 x 90.97
+     - open-loop gain at 20 MHz at least 24 dB
+   * - pindra_fbnet
+     - 176.97 x 137.77
+     - tap ratios within 0.5% of the schematic's (0.0006% at typical, 0.074% at slow)
+   * - pindra_trim
+     - 53.29 x 79.11
+     - code steps between 0.5 and 1.5 LSB over 8 samples (0.89 to 1.31 LSB)
+   * - pindra_comp
+     - 26.25 x 92.65
+     - decision at 1 mV within 8 ns with no wrong sign (6.1 ns at slow)
+   * - pindra_rser
+     - 22.22 x 86.25
+     - differential resistance at 20 MHz within 85 to 122 ohm (88.7 to 117.6 ohm)
+
+The figures in brackets come from each configuration's ``signoff run`` on this tree. The
+extracted trim DAC puts 24 to 34 fF on each gain node, and 120 fF at the fast corner, where its
+steering switches are in triode and the gain node sees the bit nodes' wiring.
+
 .. image:: pindra_amp_layout.png
 
-The drawn core, 151.00 by 90.97 um, clean in KLayout and Magic DRC and matched by netgen.
+The amplifier core: the common-centroid input pair, the four interdigitated load rows, the
+followers each in its own p-well over deep n-well, their sinks, the compensation capacitors and
+the tail string with its switches.
+
+.. image:: pindra_fbnet_layout.png
+
+The feedback network: every Rin and Rf strip 13.56 um wide, the p and n strips interleaved in
+one row with a dummy at each end, the tap switches mirrored about the calibration short.
+
+.. image:: pindra_trim_layout.png
+   :height: 400
+
+The trim DAC: the 8 by 8 common-centroid unit array in a ring of dummy units, the mirrored
+switch pairs and the inverters.
+
+.. image:: pindra_comp_layout.png
+   :height: 400
+
+The comparator: the common-centroid input pair and cross-coupled pairs, mirrored about the
+vertical axis, with the latch and clock gate below.
+
+.. image:: pindra_rser_layout.png
+   :height: 400
+
+The series resistors, side by side with wide metal to the pins.

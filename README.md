@@ -38,48 +38,51 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 ## Results
 
 Every figure below comes from `signoff run signoff/pindra.toml` in ngspice 45, as CI runs it
-(the run of commit 80ee8fc on a clean clone). Transistor figures simulate the whole circuit
-with the drawn core `pindra_amp` from its Magic extraction (capacitance only, fingers merged)
-and every other block as its schematic, with the logic in d_cosim where it acts. Each figure is
-the worst of the four locked corners: typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C),
-slow_hot (ss, 1.62 V, 85 C) and fast (ff, 1.98 V, 85 C), with resistors and capacitors high at
-the slow corners and low at fast. The margin is the distance from the worst figure to the
-nearest limit. `doc/datasheet.rst` gives every row at every corner.
+(the run of commit 18d470c on a clean clone). Transistor figures simulate the whole circuit
+with the drawn blocks (pindra_amp, pindra_fbnet, pindra_trim, pindra_comp and pindra_rser) from
+their Magic extractions (capacitance only, fingers merged where the schematic draws one
+multi-finger device), pindra_cmfb, pindra_bias and pindra_por as their schematics, and the logic
+in d_cosim where it acts. Each figure is the worst of the four locked corners: typical (tt,
+1.8 V, 27 C), slow (ss, 1.62 V, -40 C), slow_hot (ss, 1.62 V, 85 C) and fast (ff, 1.98 V,
+85 C), with resistors and capacitors high at the slow corners and low at fast. The margin is
+the distance from the worst figure to the nearest limit. `doc/datasheet.rst` gives every row at
+every corner.
 
 | Figure | Worst | At | Limit | Margin | Source | Bench |
 |---|---|---|---|---|---|---|
-| Gain into the matched load at 20 MHz, 0 dB, after calibration, typical | -5.81 dB | typical | -6.5 to -5.5 dB | 0.31 dB | transistors, core extracted | cal |
-| Gain into the matched load at 20 MHz, 0 dB, after calibration | -6.71 dB (-6.71 to -5.30) | slow_hot | -7 to -5 dB | 0.29 dB | transistors, core extracted | cal |
-| Closed-loop -3 dB bandwidth, 0 dB | 460 MHz (460 to 650) | slow_hot | at least 300 MHz | 160 MHz | transistors, core extracted | ac |
-| Loop phase margin, 0 dB (Middlebrook) | 62.5 deg (62.5 to 64.0) | typical | at least 50 deg | 12.5 deg | transistors, core extracted | loop |
-| Gain steps at 20 MHz | 3.94 to 4.09 dB | typical | 4 +- 0.5 dB | 0.41 dB | transistors, core extracted | ac |
-| HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -53.0 dBc (-65.2 to -53.0) | slow_hot | at most -40 dBc | 13.0 dB | transistors, core extracted | hd3 |
-| Trimmed offset at the load, slow corner, -40 and 85 C, 8 samples each | -0.44 to 0.46 mV | slow, -40 C | within 3 mV | 2.54 mV | transistors and logic, core extracted | cal |
-| Trim code distance from either end, same runs | 24 codes (24 to 31) | slow, -40 C | at least 1 | 23 codes | transistors and logic, core extracted | cal |
-| Supply power after calibration, worst setting, typical | 22.51 mW (21.85 to 22.51) | typical, 12 dB | at most 28 mW | 5.49 mW | transistors, core extracted | cal |
-| Common-mode loop phase margin | 83.1 deg (83.1 to 87.5) | typical | at least 45 deg | 38.1 deg | transistors, core extracted | cmloop |
-| Common-mode settling after a 10 us ramp | settled before the ramp ends | every corner | at most 1000 ns | 1000 ns | transistors and logic, core extracted | startup |
-| Output common mode after the ramp | 542.4 mV (542.4 to 544.9) | fast | 525 to 575 mV | 17.4 mV | transistors and logic, core extracted | startup |
-| Trimmed offset after a 10 us ramp, slow corner, 2 samples | -0.05 to 0.46 mV | slow | within 3 mV | 2.54 mV | transistors and logic, core extracted | startup |
-| Model gain at 100 MHz against the transistors, every setting | 0.010 dB (0.001 to 0.010) | fast | at most 0.5 dB | 0.49 dB | model and transistors | model |
+| Gain into the matched load at 20 MHz, 0 dB, after calibration, typical | -5.80 dB | typical | -6.5 to -5.5 dB | 0.30 dB | transistors, drawn blocks extracted | cal |
+| Gain into the matched load at 20 MHz, 0 dB, after calibration | -6.70 dB (-6.70 to -5.30) | slow_hot | -7 to -5 dB | 0.30 dB | transistors, drawn blocks extracted | cal |
+| Closed-loop -3 dB bandwidth, 0 dB | 449 MHz (449 to 627) | slow_hot | at least 300 MHz | 149 MHz | transistors, drawn blocks extracted | ac |
+| Loop phase margin, 0 dB (Middlebrook) | 60.4 deg (60.4 to 62.3) | typical | at least 50 deg | 10.4 deg | transistors, drawn blocks extracted | loop |
+| Gain steps at 20 MHz | 3.94 to 4.11 dB | typical | 4 +- 0.5 dB | 0.39 dB | transistors, drawn blocks extracted | ac |
+| HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -53.0 dBc (-65.3 to -53.0) | slow_hot | at most -40 dBc | 13.0 dB | transistors, drawn blocks extracted | hd3 |
+| Trimmed offset at the load, slow corner, -40 and 85 C, 8 samples each | -0.22 to 0.25 mV in 15 of 16 runs; sample 7 at -40 C did not finish | slow, 85 C | within 3 mV | unmet: one run has no figure | transistors and logic, drawn blocks extracted | cal |
+| Trim code distance from either end, same runs | 22 codes (22 to 31) in 15 of 16 runs | slow, 85 C | at least 1 | unmet: one run has no figure | transistors and logic, drawn blocks extracted | cal |
+| Supply power after calibration, worst setting, typical | 22.77 mW (22.11 to 22.77) | typical, 12 dB | at most 28 mW | 5.23 mW | transistors, drawn blocks extracted | cal |
+| Common-mode loop phase margin | 81.8 deg (81.8 to 86.0) | typical | at least 45 deg | 36.8 deg | transistors, drawn blocks extracted | cmloop |
+| Common-mode settling after a 10 us ramp | settled before the ramp ends | every corner | at most 1000 ns | 1000 ns | transistors and logic, drawn blocks extracted | startup |
+| Output common mode after the ramp | 542.4 mV (542.4 to 544.9) | fast | 525 to 575 mV | 17.4 mV | transistors and logic, drawn blocks extracted | startup |
+| Trimmed offset after a 10 us ramp, slow corner, 2 samples | 0.05 to 0.08 mV | slow | within 3 mV | 2.92 mV | transistors and logic, drawn blocks extracted | startup |
+| Model gain at 100 MHz against the transistors, every setting | 0.009 dB (0.001 to 0.009) | fast | at most 0.5 dB | 0.49 dB | model and transistors | model |
 | Calibration yield over 20,000 draws, slow corner (stretch) | 100% | slow | at least 99.5% | 0.5% | model | model |
-| Noise figure at 12 dB, 50 MHz, 100 ohm source (stretch) | 15.54 dB (13.42 to 15.54) | slow_hot | at most 16 dB | 0.46 dB | transistors, core extracted, .noise | noise |
+| Noise figure at 12 dB, 50 MHz, 100 ohm source (stretch) | 15.57 dB (13.43 to 15.57) | slow_hot | at most 16 dB | 0.43 dB | transistors, drawn blocks extracted, .noise | noise |
 | Logic testbench failures over 1,219 calibrations | 0 | | 0 | | RTL, Icarus | sar_bench |
 | Unknown outputs after reset | 0 | | 0 | | RTL, Icarus | sar_reset |
 | Setup slack, slow and fast Liberty corners, 5% derate | 4.47 ns | slow | at least 0 | 4.47 ns | routed logic, OpenROAD | sar_flow |
 | Hold slack, same | 0.117 ns | fast | at least 0 | 0.117 ns | routed logic, OpenROAD | sar_flow |
 | Routing violations after detailed routing | 0 | | 0 | | routed logic, OpenROAD | sar_flow |
 
-The core alone, in `signoff run signoff/pindra_amp.toml`, has an open-loop gain at 20 MHz of
-26.87 dB at slow_hot (29.60 dB at typical) into its real loads, against the block's own limit
-of 24 dB. The trimmed-offset rows use 8 fixed-seed mismatch samples at the slow corner at
--40 C and at 85 C. In those runs the untrimmed offset at the load was -1.75 to 0.90 mV and the
-trimmed offset -0.44 to 0.46 mV, and every final code was at least 24 codes from either end.
+Each drawn block also meets its own rows alone (see Layout). The trimmed-offset rows use 8
+fixed-seed mismatch samples at the slow corner at -40 C and at 85 C. In that run one of the 16
+calibration runs, sample 7 at -40 C, did not finish within its 10 minutes, so both rows stand
+unmet in `signoff/pending` with that reason; the other 15 took 90 to 135 s each. In those 15
+the untrimmed offset at the load was -2.41 to 1.66 mV and the trimmed offset -0.22 to 0.25 mV.
 The search lands one or two codes from the code that would null the offset in closed loop,
-because calibration cannot see the feedback network's ratio mismatch (the model gives it
-about 0.23 mV of sigma at the load at slow). Three planted faults, a swapped digit in a
-feedback segment, wire loads typed in picofarads and a SAR bit decided a clock early, are
-each caught by their row.
+because calibration cannot see the feedback network's ratio mismatch (the model gives it about
+0.23 mV of sigma at the load at slow). Four planted faults, a swapped digit in a feedback
+segment (now drawn from the schematic into the layout), wire loads typed in picofarads, a SAR
+bit decided a clock early and a feedback network drawn to rounded lengths, are each caught by
+their row.
 
 ![Closed-loop response at each corner](doc/closed_loop.png)
 
@@ -87,7 +90,7 @@ each caught by their row.
 
 `scripts/plots.py` draws both plots, and those of the datasheet, from the same run: the
 closed-loop response from the `ac` runs at the four corners and the calibration transient from
-the `cal` run at typical, both with the core extracted.
+the `cal` run at typical, both from the run of 18d470c with the drawn blocks extracted.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges
 (fast transistors at the low supply, slow and cold at the high supply, passives against
@@ -168,10 +171,9 @@ run through the crossings configuration, for example
 `signoff sim crossings/pindra_crossings.toml por_tran --corner slow`.
 
 CI (`.ci/run`) installs what the project uses, builds the logic and the layout from source,
-runs the pytest tests and `make signoff`. On a clean clone of commit 9814490 with an empty
-HOME on this 8-core machine, with the locked limits beside it, `.ci/run` took 11 min 31 s of
-wall time and 58 CPU minutes, well inside the 30 minutes aimed at. Its figures were identical
-to those of the run of 80ee8fc that the tables here quote.
+runs the pytest tests and `make signoff`. On a clean clone of commit 18d470c with an empty
+HOME on this 8-core machine, with the locked limits beside it, `.ci/run` took 14 min 25 s of
+wall time and 80 CPU minutes, inside the 30 minutes aimed at.
 
 ## Documents
 
