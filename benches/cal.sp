@@ -31,13 +31,7 @@ cln loadn 0 1p
 
 .csparam vsupply={vdd}
 
-* The kit's well diodes beside the core hold an inner node behind a series resistance so small
-* that its time constant is far below a picosecond. The pure trapezoidal rule leaves such a node
-* ringing from point to point, so some runs held 15 ps steps and passed 10 minutes. xmu 0.35
-* damps it. With every matching block extracted, 0.4 let the step collapse at a logic edge in
-* one mismatch sample and 0.3 stalled another. trtol goes back to SPICE's 7, where XSPICE would
-* lower it to 1 for the logic's bridges.
-.option xmu=0.35
+* trtol goes back to SPICE's 7, where XSPICE would lower it to 1 for the logic's bridges.
 
 .control
 set num_threads=1

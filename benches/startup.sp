@@ -25,9 +25,6 @@ cln loadn 0 1p
 
 .csparam vsupply={vdd}
 
-* integration settings of the cal bench, which damp the ringing of the well diodes' inner nodes
-.option xmu=0.35
-
 .control
 set num_threads=1
 set xtrtol=7

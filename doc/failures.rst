@@ -233,3 +233,16 @@ clean-clone CI run with 0.3 then stalled sample 8 of ``cal`` at slow and 85 C pa
 which ran in about 2 minutes with 0.4 or 0.35. With 0.35 both samples run through (sample 2 in
 86 s, code 40 again), so ``cal`` and ``startup`` use 0.35, and ``startup`` may take 20 minutes.
 Every other ``cal`` run of that CI took 90 to 135 s.
+
+The cause was the well junctions after all. The kit's pw2dn and ps2dn cards give a series
+resistance of 900e-12 ohm m2, which at these areas is about 2e-12 ohm. Its inner node put a
+conductance near 5e11 S in the matrix: an operating point of the kit's p-well diode alone
+reported 61 uA of reverse current at 1.2 V, where the same junction without the resistance
+gives 1.2 pA. Damping (xmu from 0.3 to 0.4) or Gear only moved the stall from one run to
+another; Gear stalled the typical corner and slow sample 6 at 85 C. ``pindra_analog`` now
+carries the kit's junction values and corner capacitance parameters in two diode cards of its
+own with the series resistance left out, as the kit's own noresistor variant of pw2dn does. The
+capacitance at 20 MHz is the same to ten digits at tt. ``cal`` and ``startup`` are back on
+SPICE's trapezoidal rule with no damping: all 20 ``cal`` runs finished within 6 minutes on 8
+cores, the typical corner in 120 s, and the six ``startup`` runs in 3.5 minutes; the typical
+offset, code and power did not move.
