@@ -144,7 +144,7 @@ Results
 
 The table gives every row of the specification at every corner from
 ``signoff run signoff/pindra.toml``, the run that CI makes, here on a clean clone of commit
-18d470c. Transistor rows simulate the whole circuit with the drawn blocks (pindra_amp,
+d8f1485. Transistor rows simulate the whole circuit with the drawn blocks (pindra_amp,
 pindra_fbnet, pindra_trim, pindra_comp and pindra_rser) extracted from their layouts
 (capacitance only), pindra_cmfb, pindra_bias and pindra_por as their schematics, and the logic
 in the loop where it acts. A cell with a range holds
@@ -171,35 +171,35 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
      - Source
    * - function_typical
      - -6.5 to -5.5 dB
-     - -5.804
+     - -5.803
      - -
      - -
      - -
-     - 0.3038 at typical
+     - 0.3028 at typical
      - transistors, drawn blocks extracted
    * - function
      - -7 to -5 dB
-     - -5.804
+     - -5.803
      - -6.484
-     - -6.7
-     - -5.296
-     - 0.2962 at fast
+     - -6.699
+     - -5.295
+     - 0.2946 at fast
      - transistors, drawn blocks extracted
    * - bandwidth
      - at least 300 MHz
      - 560.3
      - 468.1
      - 449.3
-     - 627
+     - 626.9
      - 149.3 at slow_hot
      - transistors, drawn blocks extracted
    * - phase_margin
      - at least 50 deg
-     - 60.4
+     - 60.39
      - 60.49
-     - 61.74
-     - 62.32
-     - 10.4 at typical
+     - 61.73
+     - 62.31
+     - 10.39 at typical
      - transistors, drawn blocks extracted
    * - gain_step
      - 3.5 to 4.5 dB
@@ -211,43 +211,43 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
      - transistors, drawn blocks extracted
    * - hd3
      - at most -40 dBc
-     - -64.09
-     - -57.25
+     - -64.56
+     - -57.36
      - -52.96
-     - -65.27
+     - -64.97
      - 12.96 at slow_hot vdd=1.62
      - transistors, drawn blocks extracted
    * - offset_trimmed
      - -3 to 3 mV
-     - not run
-     - not run
-     - not run
-     - not run
-     - not measured
-     - 
+     - -
+     - -0.2139 to 0.4391
+     - -
+     - -
+     - 2.561 at slow temp=85 vdd=1.62 sample 8
+     - transistors, drawn blocks extracted
    * - trim_code_margin
      - at least 1 codes
-     - not run
-     - not run
-     - not run
-     - not run
-     - not measured
-     - 
+     - -
+     - 22 to 31
+     - -
+     - -
+     - 21 at slow temp=-40 vdd=1.62 sample 7
+     - transistors, drawn blocks extracted
    * - power
      - at most 28 mW
-     - 22.11 to 22.77
+     - 21.92 to 22.58
      - -
      - -
      - -
-     - 5.232 at typical
+     - 5.419 at typical
      - transistors, drawn blocks extracted
    * - cm_phase_margin
      - at least 45 deg
-     - 81.82
-     - 83.19
-     - 86.04
-     - 82.18
-     - 36.82 at typical
+     - 81.8
+     - 83.17
+     - 86
+     - 82.16
+     - 36.8 at typical
      - transistors, drawn blocks extracted
    * - startup
      - at most 1000 ns
@@ -259,9 +259,9 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
      - transistors, drawn blocks extracted
    * - model_agreement
      - at most 0.5 dB
-     - 0.0034 to 0.0052
+     - 0.0035 to 0.0052
      - 0.0007 to 0.0082
-     - 0.0007 to 0.0085
+     - 0.0006 to 0.0085
      - 0.0048 to 0.0089
      - 0.4911 at fast
      - model, from block runs at the corner
@@ -324,10 +324,10 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
    * - offset_after_slow_ramp
      - -3 to 3 mV
      - -
-     - 0.047 to 0.0798
+     - 0.04437 to 0.08234
      - -
      - -
-     - 2.92 at slow sample 1
+     - 2.918 at slow sample 1
      - transistors, drawn blocks extracted
    * - output_common_mode
      - 525 to 575 mV
@@ -337,14 +337,14 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
      - 542.4
      - 17.45 at fast
      - transistors, drawn blocks extracted
-   * - offset_untrimmed
+   * - offset_untrimmed (stretch)
      - none, printed for the record
-     - not run
-     - not run
-     - not run
-     - not run
-     - not measured
-     - 
+     - -
+     - -2.46 to 1.656
+     - -
+     - -
+     - no limit
+     - transistors, drawn blocks extracted
 
 .. results end
 
@@ -375,8 +375,8 @@ Spectrum at the load for a 20 MHz tone of 300 mVppd at 1.62 V, ``hd3`` at each c
 .. image:: offset_trim.png
 
 Offset at the load before and after calibration over the mismatch samples of the trimmed-offset
-row, ``cal`` at the slow corner at -40 C and at 85 C. This plot is still the run of 80ee8fc, with
-the core alone extracted, because the run of 18d470c lost one of its 16 samples (see Results).
+row, ``cal`` at the slow corner at -40 C and at 85 C, from the run of d8f1485 with the drawn
+blocks extracted.
 
 .. image:: noise_figure.png
 

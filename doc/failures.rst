@@ -246,3 +246,6 @@ capacitance at 20 MHz is the same to ten digits at tt. ``cal`` and ``startup`` a
 SPICE's trapezoidal rule with no damping: all 20 ``cal`` runs finished within 6 minutes on 8
 cores, the typical corner in 120 s, and the six ``startup`` runs in 3.5 minutes; the typical
 offset, code and power did not move.
+The spurious reverse current of the two deep n-well junctions had also stood in the supply
+current: the worst power at typical (12 dB) read 22.77 mW in the clean-clone run of 18d470c and
+22.58 mW in that of d8f1485, with nothing else changed in the circuit.

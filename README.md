@@ -38,7 +38,7 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 ## Results
 
 Every figure below comes from `signoff run signoff/pindra.toml` in ngspice 45, as CI runs it
-(the run of commit 18d470c on a clean clone). Transistor figures simulate the whole circuit
+(the run of commit d8f1485 on a clean clone). Transistor figures simulate the whole circuit
 with the drawn blocks (pindra_amp, pindra_fbnet, pindra_trim, pindra_comp and pindra_rser) from
 their Magic extractions (capacitance only, fingers merged where the schematic draws one
 multi-finger device), pindra_cmfb, pindra_bias and pindra_por as their schematics, and the logic
@@ -55,10 +55,10 @@ every corner.
 | Closed-loop -3 dB bandwidth, 0 dB | 449 MHz (449 to 627) | slow_hot | at least 300 MHz | 149 MHz | transistors, drawn blocks extracted | ac |
 | Loop phase margin, 0 dB (Middlebrook) | 60.4 deg (60.4 to 62.3) | typical | at least 50 deg | 10.4 deg | transistors, drawn blocks extracted | loop |
 | Gain steps at 20 MHz | 3.94 to 4.11 dB | typical | 4 +- 0.5 dB | 0.39 dB | transistors, drawn blocks extracted | ac |
-| HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -53.0 dBc (-65.3 to -53.0) | slow_hot | at most -40 dBc | 13.0 dB | transistors, drawn blocks extracted | hd3 |
-| Trimmed offset at the load, slow corner, -40 and 85 C, 8 samples each | -0.22 to 0.25 mV in 15 of 16 runs; sample 7 at -40 C did not finish | slow, 85 C | within 3 mV | unmet: one run has no figure | transistors and logic, drawn blocks extracted | cal |
-| Trim code distance from either end, same runs | 22 codes (22 to 31) in 15 of 16 runs | slow, 85 C | at least 1 | unmet: one run has no figure | transistors and logic, drawn blocks extracted | cal |
-| Supply power after calibration, worst setting, typical | 22.77 mW (22.11 to 22.77) | typical, 12 dB | at most 28 mW | 5.23 mW | transistors, drawn blocks extracted | cal |
+| HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -53.0 dBc (-65.0 to -53.0) | slow_hot | at most -40 dBc | 13.0 dB | transistors, drawn blocks extracted | hd3 |
+| Trimmed offset at the load, slow corner, -40 and 85 C, 8 samples each | 0.44 mV (-0.21 to 0.44) | slow, 85 C, sample 8 | within 3 mV | 2.56 mV | transistors and logic, drawn blocks extracted | cal |
+| Trim code distance from either end, same runs | 22 codes (22 to 31) | slow, -40 C, sample 7 | at least 1 | 21 codes | transistors and logic, drawn blocks extracted | cal |
+| Supply power after calibration, worst setting, typical | 22.58 mW (21.92 to 22.58) | typical, 12 dB | at most 28 mW | 5.42 mW | transistors, drawn blocks extracted | cal |
 | Common-mode loop phase margin | 81.8 deg (81.8 to 86.0) | typical | at least 45 deg | 36.8 deg | transistors, drawn blocks extracted | cmloop |
 | Common-mode settling after a 10 us ramp | settled before the ramp ends | every corner | at most 1000 ns | 1000 ns | transistors and logic, drawn blocks extracted | startup |
 | Output common mode after the ramp | 542.4 mV (542.4 to 544.9) | fast | 525 to 575 mV | 17.4 mV | transistors and logic, drawn blocks extracted | startup |
@@ -73,10 +73,9 @@ every corner.
 | Routing violations after detailed routing | 0 | | 0 | | routed logic, OpenROAD | sar_flow |
 
 Each drawn block also meets its own rows alone (see Layout). The trimmed-offset rows use 8
-fixed-seed mismatch samples at the slow corner at -40 C and at 85 C. In that run one of the 16
-calibration runs, sample 7 at -40 C, did not finish within its 10 minutes, so both rows stand
-unmet in `signoff/pending` with that reason; the other 15 took 90 to 135 s each. In those 15
-the untrimmed offset at the load was -2.41 to 1.66 mV and the trimmed offset -0.22 to 0.25 mV.
+fixed-seed mismatch samples at the slow corner at -40 C and at 85 C, each a calibration run of
+the whole chip with its logic. In those 16 runs the
+untrimmed offset at the load was -2.46 to 1.66 mV and the trimmed offset -0.21 to 0.44 mV.
 The search lands one or two codes from the code that would null the offset in closed loop,
 because calibration cannot see the feedback network's ratio mismatch (the model gives it about
 0.23 mV of sigma at the load at slow). Four planted faults, a swapped digit in a feedback
@@ -90,7 +89,7 @@ their row.
 
 `scripts/plots.py` draws both plots, and those of the datasheet, from the same run: the
 closed-loop response from the `ac` runs at the four corners and the calibration transient from
-the `cal` run at typical, both from the run of 18d470c with the drawn blocks extracted.
+the `cal` run at typical, both from the run of d8f1485 with the drawn blocks extracted.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges
 (fast transistors at the low supply, slow and cold at the high supply, passives against
@@ -171,9 +170,9 @@ run through the crossings configuration, for example
 `signoff sim crossings/pindra_crossings.toml por_tran --corner slow`.
 
 CI (`.ci/run`) installs what the project uses, builds the logic and the layout from source,
-runs the pytest tests and `make signoff`. On a clean clone of commit 18d470c with an empty
-HOME on this 8-core machine, with the locked limits beside it, `.ci/run` took 14 min 25 s of
-wall time and 80 CPU minutes, inside the 30 minutes aimed at.
+runs the pytest tests and `make signoff`. On a clean clone of commit d8f1485 with an empty
+HOME on this 8-core machine, with the locked limits beside it, `.ci/run` took 12 min 13 s of
+wall time and 71 CPU minutes, inside the 30 minutes aimed at.
 
 ## Documents
 
