@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/pindra.toml
 
 .DEFAULT_GOAL := typical
-include mk/logic.mk mk/layout.mk mk/crossings.mk mk/verify.mk
+include mk/logic.mk mk/layout.mk mk/crossings.mk mk/verify.mk mk/trends.mk
 
 .PHONY: typical test pytest signoff gmid plots datasheet clean
 
@@ -40,10 +40,12 @@ plots: cosim extract
 	$(PYTHON) scripts/plots.py hd3 build/signoff/pindra.sim.hd3
 	$(PYTHON) scripts/plots.py noise build/signoff/pindra.sim.noise
 	$(PYTHON) scripts/plots.py offset build/signoff/pindra
+	$(PYTHON) scripts/zout_plot.py build/signoff/pindra
 
 # the results table of doc/datasheet.rst, from the whole run that `make signoff` leaves
 datasheet:
 	$(PYTHON) scripts/datasheet_table.py build/signoff/pindra/spec/values.csv --config $(CONFIG) --out doc/datasheet.rst
+	$(PYTHON) scripts/op_table.py build/signoff/pindra/spec/op --out doc/datasheet.rst
 
 clean: clean-cosim clean-crossings
 	rm -rf build

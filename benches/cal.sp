@@ -1,10 +1,10 @@
 Pindra power-up calibration by the logic, then a 20 MHz tone at 0 dB
 .include $ROOT/spice/pindra.spice
 
-* 200 ns supply ramp; the bench current comes from its own supply
+* 200 ns supply ramp; the bias current is drawn from vdd and comes up with it, so the
+* power figures hold the 100 uA reference as well
 vdd vdd 0 pwl(0 0 10n 0 210n {vdd})
-vbias vb 0 1.8
-ibias vb ibias 100u
+ibias vdd ibias pwl(0 0 10n 0 210n 100u)
 
 * 50 MHz clock, 200 ps edges, evaluation while low
 vclk ck 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
@@ -45,12 +45,19 @@ let vload = v(loadp) - v(loadn)
 let vin = v(inp) - v(inn)
 let half = vsupply / 2
 
-* ready must be up before the gain pins move
-meas tran ready_at_switch find v(ready) at=6.39u
-if ready_at_switch lt half
-  echo "calibration did not finish before 6.4 us"
+* ready must rise before the first power window opens at 6.15 us
+let ready_at = -1
+meas tran ready_at when v(ready)=half rise=1
+if ready_at lt 0
+  echo "ready never rose"
   quit 1
 end
+if ready_at gt 6.15u
+  echo "ready rose after the first power window opened"
+  quit 1
+end
+let ready_us = ready_at * 1e6
+echo "ready_us = $&ready_us"
 
 * untrimmed offset in the power-up wait: mid code, 0 dB
 meas tran untrimmed avg vload from=3.6u to=4.0u

@@ -55,8 +55,18 @@ alter @vsn[sin] = [ 0 $&minus 20e6 ]
 
 * four periods to settle, then four periods on a 25 ps grid
 tran 25p 400n 200n
-linearize
 let vload = v(loadp) - v(loadn)
+
+* the level judged must be the level asked for: a compressed first run would move it
+meas tran level pp vload from=200n to=400n
+let level_mvppd = level * 1000
+echo "level_mvppd = $&level_mvppd"
+if abs(level - 0.3) gt 0.01
+  echo "the load carries $&level_mvppd mVppd, not 300 within 10"
+  quit 1
+end
+
+linearize vload
 wrdata hd3.dat vload
 .endc
 .end

@@ -111,16 +111,27 @@ The closed-loop gain at each setting is
 
 .. code-block:: text
 
-   G(f) = -(Yin / Yf) * A(f) beta(f) / (1 + A(f) beta(f)),   beta = Yf / (Yin + Yf + Ysum)
+   G(f) = -(Yin / Yf) * T / (1 + T),   T = A(f) beta(f),   beta = Yf / (Yin + Yf + Ysum)
+   A(f) = (gm1 - j w Cm) / (G1 + j w C1) * Af0 / (1 + j f / fpf)
+   Ysum = j w (Cg + Cm (1 + A1)) + Gn + Gstring(f) + j w Cn
+   Yf   = 1 / (R (1 + j w tau))
 
-with A(f) the open-loop gain of the pair, loads and follower measured with their real loads,
-Yin and Yf the admittances of Rin and of the selected Rf with its tap switch, and Ysum the
-admittance of the pair's gate, which the Miller effect makes about 1.2 pF at 100 MHz. The
-``model`` bench measures every one of these in block runs at the corner, then simulates the
-whole circuit's gain at 100 MHz at each setting and prints the difference. The model also gives
-the offset before trim from the Pelgrom coefficients of the pair and loads, the offset after
-trim from the DAC's step, the half unit, the comparator's offset over the calibration gain and
-the feedback network's ratio mismatch, and the thermal noise at each setting.
+The open loop is the pair's gm1 into the gain node's conductance G1 and capacitance C1, with the
+gate-drain capacitance Cm feeding forward, followed by the follower's gain Af0 and its pole fpf
+with its real load. The summing node carries the pair's gate (Cg and the Miller part of Cm), and
+the network's own conductance and capacitance. Yf is the selected Rf with its tap switch, whose
+poly capacitance delays it by tau and adds a conductance that grows as f squared. The load
+transfer comes from the series resistance and the load capacitance. The ``model`` bench
+(``model/model_bench.py``, with its decks in ``model/decks/``) reads gm1 from the operating
+point and every other parameter from one probe at 20 MHz of the core opened at its summing
+nodes, of the network alone and of the load, then simulates the whole circuit at 100 MHz at each
+setting and prints the difference from the model as ``gain_error_db``. The sampled open loop
+and admittances of the whole sweep are kept beside it as a printed cross-check. The model also
+predicts the -3 dB bandwidth at each setting, given under Typical characteristics beside the
+``ac`` bench's. It gives the offset before trim from the Pelgrom coefficients of the pair and
+loads, the offset after trim from the DAC's step, the half unit, the comparator's offset over
+the calibration gain and the feedback network's ratio mismatch, and the thermal noise at each
+setting.
 
 Records too long for the transistors come from the model. The calibration yield at the slow
 corner is the share of 20,000 fixed-seed draws of the model in which the trimmed offset at the

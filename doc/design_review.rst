@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and hand calculation from the
-kit's model files. A second reading of the plan found two more cases (S1 and S2). Each row
-below holds for the plan as it was first written and has been fixed in the design. The last
+kit's model files. A second reading of the plan found two more cases (S1 and S2), the first
+circuit two more (C1 and C2), and a reading of every bench against its row four more (D1 to
+D4). Each row below holds for the plan or the benches as they were first written and has been
+fixed in the design. The last
 column names the bench or row of ``signoff/pindra.toml`` that now exercises it.
 
 .. list-table::
@@ -38,7 +40,8 @@ column names the bench or row of ``signoff/pindra.toml`` that now exercises it.
      - medium
      - ``cmloop`` injects in phase at both follower outputs, so both paths are inside. ``loop``
        injects in antiphase at both gates. Compensation runs from each gain node to ground.
-     - ``cmloop`` and ``loop`` benches
+     - ``cmloop`` and ``loop`` benches; ``tests/test_loop_injection.py`` runs every loop deck
+       on an ideal assembly of known loop gain, and with its sensing sources turned round
    * - R4
      - An NMOS-input error amplifier has no headroom at 0.55 V inputs, and cannot start when the
        sensed common mode begins at 0 V.
@@ -134,3 +137,39 @@ column names the bench or row of ``signoff/pindra.toml`` that now exercises it.
      - The input and feedback network sits at 0.85 of its resistance with the same body areas,
        which gives 13.42 to 15.54 dB over the corners.
      - the stretch row ``noise_figure``
+   * - D1
+     - The model's open loop, admittances and load transfer were AC runs of the same netlist at
+       the same corner on a sweep that held 100 MHz, and the load capacitance was solved at
+       100 MHz and used again there, so ``model_agreement`` (0.0007 to 0.010 dB) was met by
+       construction and could not answer a design question.
+     - medium
+     - The open loop is written from physical parameters read at the corner (the pair's gm, the
+       gain node's conductance and capacitance, the follower's gain and pole). The sampled form
+       stays as a printed cross-check, and the model also predicts the 0 dB bandwidth.
+     - ``model_agreement`` from the physical form, ``model_bw0_mhz`` beside ``ac``'s ``bw_mhz``
+   * - D2
+     - The datasheet gave rows only. The bandwidth at 12 dB, the output impedance and return
+       loss, the phase margin off the nominal load and the recovery from a supply dip were
+       measured nowhere in the project.
+     - medium
+     - Benches of their own for each, and rows where a limit is natural.
+     - ``zout`` (row ``return_loss``), ``loop_unloaded`` and ``loop_cload`` (rows
+       ``phase_margin_unloaded`` and ``phase_margin_cload``), ``dip`` (row
+       ``offset_after_dip``), ``ac``'s ``bw4_mhz`` to ``bw12_mhz``
+   * - D3
+     - ``cal`` checked ready only at 6.39 us while its 12 dB power window opens at 6.15 us, so
+       a late ready would have averaged the calibration state into the power without failing.
+       The 100 uA bias came from a supply of its own, which left 0.18 mW out of the power.
+     - medium
+     - ``cal`` measures when ready rises and fails the run if it is after 6.15 us. The bias
+       current is drawn from vdd, so the power includes it.
+     - the ``power`` row; ``tests/test_cal_ready.py`` runs the deck on the logic with a
+       stand-in analog part whose reset is held 0.5 us longer, which must fail
+   * - D4
+     - ``hd3`` scaled its drive from one reading and never checked the level that it then
+       judged, so a compressed first run would have been judged at another level.
+     - medium
+     - ``hd3`` measures the level of the judged run and fails unless it is 300 mVppd within
+       10 mV.
+     - the ``hd3`` row; ``tests/test_hd3_level.py`` runs the deck on a stand-in that
+       compresses, which must fail

@@ -249,3 +249,14 @@ offset, code and power did not move.
 The spurious reverse current of the two deep n-well junctions had also stood in the supply
 current: the worst power at typical (12 dB) read 22.77 mW in the clean-clone run of 18d470c and
 22.58 mW in that of d8f1485, with nothing else changed in the circuit.
+
+Common-mode error amplifier's tail out of saturation at the slow corners
+------------------------------------------------------------------------
+
+The first run of the ``op`` bench showed the PMOS tail of ``pindra_cmfb`` 108 mV below its
+Vdsat at slow and 85 mV below at slow_hot, where it gave 12.5 uA of the 18.6 uA that its mirror
+asks. The tail sits one Vsg of the error pair above the 0.55 V outputs, and at 1.62 V and -40 C
+the 4/1 um LVT pair needed almost all that was left. No row saw it, because the loop still held
+the common mode with less tail current. The tail mirror went to 16/1 um and the pair to 8/1 um,
+which leaves 47 mV of saturation margin and 16.0 uA at slow. The common-mode phase margin moved
+by less than 0.3 deg at every corner (``cmloop``).

@@ -1,15 +1,19 @@
-"""Pindra model: closed-loop gain, offset before and after trim, and thermal noise.
+"""Pindra model: closed-loop gain and bandwidth, offset before and after trim, and thermal noise.
 
-We describe the driver per side of the differential half circuit. The forward path
-(pair, loads, follower) is the open-loop gain A(f) measured with its real loads. The
-feedback network is Rin, the selected Rf and the tap switch, with the summing-node
-admittance Ys(f) of the pair's gate and the network's own capacitance. The gain is taken
-from the input pins, so the source does not enter it.
+We describe the driver per side of the differential half circuit. The open loop is the pair's
+gm into the gain node's conductance and capacitance, with the feedforward of the pair's
+gate-drain capacitance, followed by the follower's gain and pole with its real load. The
+feedback network is Rin, the selected Rf with its switch and the string's own delay, and the
+summing node carries the pair's gate capacitance, its Miller part and the network's own
+capacitance. The gain is taken from the input pins, so the source does not enter it.
 
-Records too long for CI use this model, not the transistors: the trimmed offset over many
-power-ups (calibration_yield, with every unit of the trim DAC and the comparator drawn
-afresh) and the trim DAC's step at every code. Every parameter comes from the block runs
-that scripts/model_bench.py makes at the corner. A missing or garbled parameter is an error.
+Every parameter is read at the corner by block runs of model/model_bench.py: operating points
+of the devices and one-frequency probes of the opened core, the network and the load, away
+from the frequency at which the model is compared with the transistors. The core's sampled
+response from the same runs is kept as a cross-check. Records too long for CI use this model:
+the trimmed offset over many power-ups (calibration_yield, with every unit of the trim DAC and
+the comparator drawn afresh) and the trim DAC's step at every code. A missing or garbled
+parameter is an error.
 """
 
 import json
@@ -32,6 +36,13 @@ HEAD_OHM_UM = 345.8
 HEAD_WIDTH_UM = 0.16
 
 
+# physical parameters of each setting, read by the one-frequency probes
+POSITIVE_PHYSICAL = ("probe_hz", "gain_node_conductance_s", "gain_node_capacitance_f", "follower_gain",
+                     "follower_pole_hz", "feedback_ohm", "series_ohm", "load_capacitance_f")
+NON_NEGATIVE_PHYSICAL = ("pair_gate_capacitance_f", "pair_miller_capacitance_f", "feedback_delay_s",
+                         "network_capacitance_f")
+
+
 class ParameterError(Exception):
     pass
 
@@ -51,6 +62,13 @@ def _positive(mapping, key, where):
     value = _number(mapping, key, where)
     if value <= 0:
         raise ParameterError(f"{where}.{key}: {value} is not positive")
+    return value
+
+
+def _non_negative(mapping, key, where):
+    value = _number(mapping, key, where)
+    if value < 0:
+        raise ParameterError(f"{where}.{key}: {value} is negative")
     return value
 
 
@@ -134,6 +152,10 @@ def load_parameters(path):
         for name in ("pair_admittance", "network_admittance", "feedback_admittance", "input_admittance"):
             entry[name] = (_array(setting, f"{name}_re_s", at, count)
                            + 1j * _array(setting, f"{name}_im_s", at, count))
+        physical = _section(setting, "physical", at)
+        entry["physical"] = {key: _positive(physical, key, f"{at}.physical") for key in POSITIVE_PHYSICAL}
+        entry["physical"].update({key: _non_negative(physical, key, f"{at}.physical") for key in NON_NEGATIVE_PHYSICAL})
+        entry["physical"]["network_conductance_s"] = _number(physical, "network_conductance_s", f"{at}.physical")
         parameters["settings"].append(entry)
 
     trim = _section(raw, "trim", where)
@@ -154,6 +176,86 @@ def load_parameters(path):
     return parameters
 
 
+# parameters from one-frequency probes
+
+def node_from_admittance(admittance, frequency):
+    """Y = G + j w C, so G = Re Y and C = Im Y / w."""
+    return admittance.real, admittance.imag / (2 * math.pi * frequency)
+
+
+def miller_split(gate_admittance, first_stage, frequency):
+    """Yg = j w (Cg + Cm (1 + A1)), with the gain node at -A1 times the gate.
+
+    One complex reading gives both: Im(Yg / j w) = Cm Im(A1), and Cg is what remains.
+    """
+    z = gate_admittance / (2j * math.pi * frequency)
+    miller = z.imag / first_stage.imag
+    return z.real - miller * (1 + first_stage.real), miller
+
+
+def one_pole_from_point(transfer, frequency):
+    """H = H0 / (1 + j f/fp), so 1/H = (1 + j f/fp)/H0 gives H0 and fp from one reading."""
+    inverse = 1 / transfer
+    return 1 / inverse.real, frequency * inverse.real / inverse.imag
+
+
+def feedback_from_point(admittance, frequency):
+    """Yf = 1 / (R (1 + j w tau)): R is the small-signal Rf + Rsw, tau the string's own delay.
+
+    For a uniform RC line of resistance R and capacitance C, tau tends to R C / 6.
+    """
+    impedance = 1 / admittance
+    return impedance.real, impedance.imag / (2 * math.pi * frequency * impedance.real)
+
+
+def string_conductance(resistance, delay, frequency):
+    """Re(Y11 - Y21) of a uniform RC string at its end: (w R C)^2 / (24 R), with R C = 6 tau.
+
+    The Rf string's own admittance at the summing node grows as f^2, so the part read at the
+    probe frequency is not the part at 100 MHz.
+    """
+    return 1.5 * (2 * math.pi * np.asarray(frequency) * delay) ** 2 / resistance
+
+
+def load_from_point(transfer, frequency, rload):
+    """H = ZL / (Rs + ZL) with 1/ZL = 2/RL + j w CL, so 1/H = 1 + Rs (2/RL + j w CL)."""
+    inverse = 1 / transfer
+    rseries = (inverse.real - 1) * rload / 2
+    return rseries, inverse.imag / (2 * math.pi * frequency * rseries)
+
+
+def physical_from_probes(probes, frequency, rload):
+    """Physical parameters of one setting from its complex probe readings at one frequency.
+
+    The network's own admittance at the summing node is Ynode - Yin - Yf, so its capacitance
+    and conductance stand beside the transfer admittances of Rin and Rf. Its conductance is kept
+    without the Rf string's own part at the probe frequency.
+    """
+    gate, miller = miller_split(probes["gate"], probes["first_stage"], frequency)
+    conductance, capacitance = node_from_admittance(probes["gain_node"], frequency)
+    follower_gain, follower_pole = one_pole_from_point(probes["follower"], frequency)
+    feedback, delay = feedback_from_point(probes["feedback"], frequency)
+    network_conductance, network_capacitance = node_from_admittance(
+        probes["network"] - probes["input"] - probes["feedback"], frequency)
+    network_conductance -= string_conductance(feedback, delay, frequency)
+    series, load = load_from_point(probes["load"], frequency, rload)
+    return {
+        "probe_hz": frequency,
+        "pair_gate_capacitance_f": gate,
+        "pair_miller_capacitance_f": miller,
+        "gain_node_conductance_s": conductance,
+        "gain_node_capacitance_f": capacitance,
+        "follower_gain": follower_gain,
+        "follower_pole_hz": follower_pole,
+        "feedback_ohm": feedback,
+        "feedback_delay_s": delay,
+        "network_capacitance_f": network_capacitance,
+        "network_conductance_s": network_conductance,
+        "series_ohm": series,
+        "load_capacitance_f": load,
+    }
+
+
 # closed-loop gain
 
 def one_pole(frequency, a0, pole_hz):
@@ -161,15 +263,68 @@ def one_pole(frequency, a0, pole_hz):
     return a0 / (1 + 1j * np.asarray(frequency) / pole_hz)
 
 
-def two_pole(frequency, a0, pole1_hz, pole2_hz):
-    """A(f) = A0 / ((1 + j f/f1)(1 + j f/f2))."""
-    f = np.asarray(frequency)
-    return a0 / ((1 + 1j * f / pole1_hz) * (1 + 1j * f / pole2_hz))
-
-
 def ideal_gain(rin, rf, rswitch):
     """Rf/Rin of the selected tap, switch included."""
     return (rf + rswitch) / rin
+
+
+def first_stage(parameters, index, frequency):
+    """A1 = (gm1 - j w Cm) / (G1 + j w C1): pair into the gain node, Cm feeding forward."""
+    setting = parameters["settings"][index]
+    physical = setting["physical"]
+    w = 2 * math.pi * np.asarray(frequency)
+    return ((setting["gm_pair_s"] - 1j * w * physical["pair_miller_capacitance_f"])
+            / (physical["gain_node_conductance_s"] + 1j * w * physical["gain_node_capacitance_f"]))
+
+
+def follower(parameters, index, frequency):
+    """Af = Af0 / (1 + j f/fpf), the follower with its real load."""
+    physical = parameters["settings"][index]["physical"]
+    return one_pole(frequency, physical["follower_gain"], physical["follower_pole_hz"])
+
+
+def open_loop(parameters, index, frequency):
+    """A = A1 Af, from the pair's gates to the follower outputs."""
+    return first_stage(parameters, index, frequency) * follower(parameters, index, frequency)
+
+
+def dc_open_loop(parameters, index):
+    """A0 = gm1 / G1 Af0."""
+    setting = parameters["settings"][index]
+    physical = setting["physical"]
+    return setting["gm_pair_s"] / physical["gain_node_conductance_s"] * physical["follower_gain"]
+
+
+def pair_admittance(parameters, index, frequency):
+    """Ypair = j w (Cg + Cm (1 + A1)).
+
+    The Miller part carries a conductance near 1/Rin at 100 MHz, because A1 lags there.
+    """
+    physical = parameters["settings"][index]["physical"]
+    w = 2 * math.pi * np.asarray(frequency)
+    return 1j * w * (physical["pair_gate_capacitance_f"]
+                     + physical["pair_miller_capacitance_f"] * (1 + first_stage(parameters, index, frequency)))
+
+
+def feedback_admittance(parameters, index, frequency):
+    """Yf = 1 / (R (1 + j w tau))."""
+    physical = parameters["settings"][index]["physical"]
+    w = 2 * math.pi * np.asarray(frequency)
+    return 1 / (physical["feedback_ohm"] * (1 + 1j * w * physical["feedback_delay_s"]))
+
+
+def summing_admittance(parameters, index, frequency):
+    """Ys = Ypair + Gn + Gstring(f) + j w Cn, with the network's own part at the summing node."""
+    physical = parameters["settings"][index]["physical"]
+    w = 2 * math.pi * np.asarray(frequency)
+    string = string_conductance(physical["feedback_ohm"], physical["feedback_delay_s"], frequency)
+    return (pair_admittance(parameters, index, frequency) + physical["network_conductance_s"] + string
+            + 1j * w * physical["network_capacitance_f"])
+
+
+def summing_capacitance(parameters, index, at=100e6):
+    """Effective capacitance at the summing node, Im(Ys)/w."""
+    return summing_admittance(parameters, index, at).imag / (2 * math.pi * at)
 
 
 def feedback_factor(yin, yf, ysum):
@@ -193,6 +348,35 @@ def load_transfer(frequency, rseries, rload, cload):
     return zload / (rseries + zload)
 
 
+def dc_load_transfer(parameters, index):
+    """h0 = (RL/2) / (Rs + RL/2)."""
+    half = parameters["load"]["differential_ohm"] / 2
+    return half / (parameters["settings"][index]["physical"]["series_ohm"] + half)
+
+
+def gain_at_pins(parameters, index, frequency):
+    """Closed-loop gain from the input pins to the follower outputs."""
+    setting = parameters["settings"][index]
+    yin = np.full(np.shape(frequency), 1 / setting["rin_ohm"], dtype=complex)
+    return closed_loop_gain(open_loop(parameters, index, frequency), yin,
+                            feedback_admittance(parameters, index, frequency),
+                            summing_admittance(parameters, index, frequency))
+
+
+def gain_at_load(parameters, index, frequency):
+    """Closed-loop gain from the input pins to the matched load."""
+    physical = parameters["settings"][index]["physical"]
+    return gain_at_pins(parameters, index, frequency) * load_transfer(
+        frequency, physical["series_ohm"], parameters["load"]["differential_ohm"], physical["load_capacitance_f"])
+
+
+def gain_error_db(parameters, index, frequency):
+    """Gain at the follower outputs against the ideal Rf/Rin, in dB."""
+    setting = parameters["settings"][index]
+    ideal = ideal_gain(setting["rin_ohm"], setting["rf_ohm"], setting["rswitch_ohm"])
+    return 20 * np.log10(np.abs(gain_at_pins(parameters, index, frequency)) / ideal)
+
+
 def bandwidth(frequency, gain):
     """-3 dB frequency against the gain at the lowest frequency, interpolated in log f."""
     magnitude_db = 20 * np.log10(np.abs(gain))
@@ -205,6 +389,14 @@ def bandwidth(frequency, gain):
     return 10 ** (math.log10(frequency[i - 1]) + fraction * math.log10(frequency[i] / frequency[i - 1]))
 
 
+def closed_loop_bandwidth(parameters, index, start=1e5, stop=3e9, per_decade=200):
+    """-3 dB bandwidth into the matched load, against the gain at 100 kHz as in the ac bench."""
+    frequency = np.logspace(math.log10(start), math.log10(stop), int(per_decade * math.log10(stop / start)) + 1)
+    return bandwidth(frequency, gain_at_load(parameters, index, frequency))
+
+
+# sampled cross-check: the same runs' AC sweeps of the core, network and load
+
 def _interpolate(frequency, values, at):
     """Complex response at the frequencies asked for, linear in log f."""
     at = np.atleast_1d(np.asarray(at, dtype=float))
@@ -214,91 +406,41 @@ def _interpolate(frequency, values, at):
     return np.interp(np.log10(at), x, values.real) + 1j * np.interp(np.log10(at), x, values.imag)
 
 
-def series_resistance(parameters, index):
-    """Rs from the load transfer at the lowest frequency, where CL does not count."""
-    setting = parameters["settings"][index]
-    h0 = setting["load_transfer"][0].real
+def sampled_series_resistance(parameters, index):
+    """Rs from the sampled load transfer at the lowest frequency, where CL does not count."""
+    h0 = parameters["settings"][index]["load_transfer"][0].real
     return parameters["load"]["differential_ohm"] / 2 * (1 / h0 - 1)
 
 
-def load_capacitance(parameters, index, at=100e6):
-    """CL per side from the load transfer at f: H = ZL/(Rs + ZL) gives 1/ZL = (1 - H)/(Rs H).
-
-    It holds the bench's 1 pF, the wire load and the pins' own capacitance.
-    """
+def sampled_load_capacitance(parameters, index, at=100e6):
+    """CL per side solved from the sampled load transfer at f: 1/ZL = (1 - H)/(Rs H)."""
     setting = parameters["settings"][index]
     h = _interpolate(setting["frequency_hz"], setting["load_transfer"], at)[0]
-    rseries = series_resistance(parameters, index)
-    admittance = (1 - h) / (rseries * h)
-    return admittance.imag / (2 * math.pi * at)
+    rseries = sampled_series_resistance(parameters, index)
+    return ((1 - h) / (rseries * h)).imag / (2 * math.pi * at)
 
 
-def network_admittances(parameters, index, frequency):
-    """Yin and Yf as transfer admittances into the summing node, and the network's own Ys.
-
-    The Rf string carries its poly capacitance along its length, so at 12 dB Yf is no
-    longer 1/(Rf + Rsw) at 100 MHz. Ys holds what the node sees beyond Yin and Yf.
-    """
+def sampled_gain_at_pins(parameters, index, frequency):
+    """G from the sampled A, Yin, Yf and Ys = Ypair + Ynode - Yin - Yf."""
     setting = parameters["settings"][index]
     f = setting["frequency_hz"]
+    a = _interpolate(f, setting["open_loop"], frequency)
     yin = _interpolate(f, setting["input_admittance"], frequency)
     yf = _interpolate(f, setting["feedback_admittance"], frequency)
-    ynode = _interpolate(f, setting["network_admittance"], frequency)
-    return yin, yf, ynode - yin - yf
+    ysum = (_interpolate(f, setting["pair_admittance"], frequency)
+            + _interpolate(f, setting["network_admittance"], frequency) - yin - yf)
+    return closed_loop_gain(a, yin, yf, ysum)
 
 
-def summing_admittance(parameters, index, frequency):
-    """Ys = Ypair(f) + the network's own admittance.
-
-    The pair's gate admittance is taken as measured, because its Miller part (Cgd times a
-    first-stage gain that lags) carries a conductance near 1/Rin at 100 MHz.
-    """
-    setting = parameters["settings"][index]
-    return (_interpolate(setting["frequency_hz"], setting["pair_admittance"], frequency)
-            + network_admittances(parameters, index, frequency)[2])
+def sampled_gain_at_load(parameters, index, frequency):
+    return sampled_gain_at_pins(parameters, index, frequency) * load_transfer(
+        frequency, sampled_series_resistance(parameters, index), parameters["load"]["differential_ohm"],
+        sampled_load_capacitance(parameters, index))
 
 
-def summing_capacitance(parameters, index, at=100e6):
-    """Effective capacitance at the summing node, Im(Ys)/w."""
-    return summing_admittance(parameters, index, [at])[0].imag / (2 * math.pi * at)
-
-
-def gain_at_pins(parameters, index, frequency):
-    """Closed-loop gain from the input pins to the follower outputs."""
-    setting = parameters["settings"][index]
-    a = _interpolate(setting["frequency_hz"], setting["open_loop"], frequency)
-    yin, yf, _ = network_admittances(parameters, index, frequency)
-    return closed_loop_gain(a, yin, yf, summing_admittance(parameters, index, frequency))
-
-
-def gain_at_load(parameters, index, frequency):
-    """Closed-loop gain from the input pins to the matched load."""
-    return gain_at_pins(parameters, index, frequency) * load_transfer(
-        frequency, series_resistance(parameters, index), parameters["load"]["differential_ohm"],
-        load_capacitance(parameters, index))
-
-
-def gain_error_db(parameters, index, frequency):
-    """Gain at the follower outputs against the ideal Rf/Rin, in dB."""
-    setting = parameters["settings"][index]
-    ideal = ideal_gain(setting["rin_ohm"], setting["rf_ohm"], setting["rswitch_ohm"])
-    return 20 * np.log10(np.abs(gain_at_pins(parameters, index, frequency)) / ideal)
-
-
-def closed_loop_bandwidth(parameters, index):
+def sampled_bandwidth(parameters, index):
     frequency = parameters["settings"][index]["frequency_hz"]
-    return bandwidth(frequency, gain_at_load(parameters, index, frequency))
-
-
-def pole_fit(parameters, index, at=100e6):
-    """A0, the dominant pole from |A| = A0/sqrt(2), and a second pole from the phase at f."""
-    setting = parameters["settings"][index]
-    frequency, a = setting["frequency_hz"], setting["open_loop"]
-    a0 = abs(a[0])
-    pole1 = bandwidth(frequency, a)
-    excess = -np.angle(_interpolate(frequency, a, at)[0]) - math.atan(at / pole1)
-    pole2 = at / math.tan(excess) if excess > 0 else math.inf
-    return a0, pole1, pole2
+    return bandwidth(frequency, sampled_gain_at_load(parameters, index, frequency))
 
 
 # offset
@@ -325,10 +467,9 @@ def noise_gain(parameters, index=0):
 
 def offset_gain_load(parameters, index=0):
     """Gate offset to the load at DC: the noise gain, less 1/(1 + T0), times the load transfer."""
-    setting = parameters["settings"][index]
     beta = 1 / noise_gain(parameters, index)
-    loop = abs(setting["open_loop"][0]) * beta
-    return noise_gain(parameters, index) * loop / (1 + loop) * setting["load_transfer"][0].real
+    loop = dc_open_loop(parameters, index) * beta
+    return noise_gain(parameters, index) * loop / (1 + loop) * dc_load_transfer(parameters, index)
 
 
 def resistor_sigma(parameters, name, resistance):
@@ -351,7 +492,7 @@ def network_offset_sigma(parameters):
                                             resistor_sigma(parameters, "f1", setting["rf_ohm"]))
     swing = ideal_gain(setting["rin_ohm"], setting["rf_ohm"], setting["rswitch_ohm"]) * (
         parameters["input_common_mode_v"] - setting["summing_node_v"])
-    return swing * ratio_sigma * setting["load_transfer"][0].real
+    return swing * ratio_sigma * dc_load_transfer(parameters, 0)
 
 
 def unit_sigma(parameters):
@@ -461,18 +602,19 @@ def noise_densities(parameters, index):
     """Thermal noise at low frequency, differential, in V/rtHz, with a 100 ohm differential source.
 
     Per side: v^2 = 4kT R1 (Rf/R1)^2 + 4kT Rf + e^2 (1 + Rf/R1)^2 with R1 = Rs + Rin, and the
-    gate-referred e^2 = 4kT gamma/gm1 (1 + gm3/gm1) + the follower's and its sink's over A1^2.
+    gate-referred e^2 = 4kT gamma/gm1 (1 + gm3/gm1) + the follower's and its sink's over A1^2,
+    with A1 = gm1/G1 at low frequency.
     """
     setting = parameters["settings"][index]
     kt4 = 4 * BOLTZMANN * (parameters["temp_c"] + 273.15)
     rin, rf = setting["rin_ohm"], setting["rf_ohm"] + setting["rswitch_ohm"]
     r1 = SOURCE_OHM + rin
     gm1, gm3, gm5, gm7 = (setting[key] for key in ("gm_pair_s", "gm_load_s", "gm_follower_s", "gm_sink_s"))
-    first_stage = abs(setting["open_loop"][0])
-    gate = kt4 * GAMMA / gm1 * (1 + gm3 / gm1) + kt4 * GAMMA * (1 / gm5 + gm7 / gm5 ** 2) / first_stage ** 2
+    a1 = gm1 / setting["physical"]["gain_node_conductance_s"]
+    gate = kt4 * GAMMA / gm1 * (1 + gm3 / gm1) + kt4 * GAMMA * (1 / gm5 + gm7 / gm5 ** 2) / a1 ** 2
 
-    h0 = setting["load_transfer"][0].real
-    rseries = series_resistance(parameters, index)
+    h0 = dc_load_transfer(parameters, index)
+    rseries = setting["physical"]["series_ohm"]
     half_load = parameters["load"]["differential_ohm"] / 2
 
     source = 2 * kt4 * SOURCE_OHM * (rf / r1) ** 2 * h0 ** 2
@@ -494,26 +636,34 @@ def summary(parameters):
     lines = []
     for index, setting_db in enumerate(SETTINGS_DB):
         setting = parameters["settings"][index]
+        physical = setting["physical"]
         noise = noise_densities(parameters, index)
         lines += [
             f"model_ideal_{setting_db}_db = {20 * math.log10(ideal_gain(setting['rin_ohm'], setting['rf_ohm'], setting['rswitch_ohm'])):.4f}",
             f"model_gain_error20_{setting_db}_db = {gain_error_db(parameters, index, [20e6])[0]:.4f}",
-            f"model_bw_{setting_db}_mhz = {closed_loop_bandwidth(parameters, index) / 1e6:.2f}",
+            f"model_bw{setting_db}_mhz = {closed_loop_bandwidth(parameters, index) / 1e6:.2f}",
+            f"model_sampled_bw{setting_db}_mhz = {sampled_bandwidth(parameters, index) / 1e6:.2f}",
+            f"model_a0_{setting_db}_db = {20 * math.log10(dc_open_loop(parameters, index)):.3f}",
+            f"model_gain_node_pole_{setting_db}_mhz = {physical['gain_node_conductance_s'] / (2 * math.pi * physical['gain_node_capacitance_f']) / 1e6:.2f}",
+            f"model_gain_node_{setting_db}_pf = {1e12 * physical['gain_node_capacitance_f']:.4f}",
+            f"model_follower_gain_{setting_db} = {physical['follower_gain']:.4f}",
+            f"model_follower_pole_{setting_db}_mhz = {physical['follower_pole_hz'] / 1e6:.0f}",
+            f"model_pair_gate_{setting_db}_ff = {1e15 * physical['pair_gate_capacitance_f']:.1f}",
+            f"model_pair_miller_{setting_db}_ff = {1e15 * physical['pair_miller_capacitance_f']:.1f}",
+            f"model_feedback_{setting_db}_ohm = {physical['feedback_ohm']:.2f}",
+            f"model_feedback_delay_{setting_db}_ps = {1e12 * physical['feedback_delay_s']:.2f}",
+            f"model_network_{setting_db}_ff = {1e15 * physical['network_capacitance_f']:.1f}",
             f"model_rswitch_{setting_db}_ohm = {setting['rswitch_ohm']:.2f}",
             f"model_csum_{setting_db}_ff = {1e15 * summing_capacitance(parameters, index):.1f}",
-            f"model_cload_{setting_db}_pf = {1e12 * load_capacitance(parameters, index):.4f}",
-            f"model_rseries_{setting_db}_ohm = {series_resistance(parameters, index):.3f}",
+            f"model_cload_{setting_db}_pf = {1e12 * physical['load_capacitance_f']:.4f}",
+            f"model_rseries_{setting_db}_ohm = {physical['series_ohm']:.3f}",
             f"model_noise_out_{setting_db}_nv = {1e9 * noise['output_v']:.3f}",
             f"model_noise_in_{setting_db}_nv = {1e9 * noise['input_v']:.3f}",
             f"model_nf_{setting_db}_db = {noise['noise_figure_db']:.3f}",
         ]
-    a0, pole1, pole2 = pole_fit(parameters, 0)
     shift = best_code_shift(parameters)
     trim, calibration = parameters["trim"], parameters["calibration"]
     lines += [
-        f"model_a0_db = {20 * math.log10(a0):.3f}",
-        f"model_pole1_mhz = {pole1 / 1e6:.2f}",
-        f"model_pole2_mhz = {pole2 / 1e6:.1f}",
         f"model_offset_untrimmed_sigma_mv = {1e3 * input_offset_sigma(parameters) * offset_gain_load(parameters):.4f}",
         f"model_offset_gain_load = {offset_gain_load(parameters):.4f}",
         f"sim_offset_gain_load = {calibration['offset_gain_load']:.4f}",

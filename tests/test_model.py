@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import re
 import sys
 
 import numpy as np
@@ -12,7 +13,13 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import pindra_model as model  # noqa: E402
 
+# pindra_model_params.json is written by tests/cases/model_params_case.py with hand-checkable
+# values. pindra_model_typical.json is the parameter file of
+# signoff sim signoff/pindra.toml model --corner typical (model/model_bench.py, drawn blocks
+# extracted), whose transistors gave -5.6758, -1.6525, 2.3558 and 6.2798 dB at 100 MHz.
 CASE = "pindra_model_params.json"
+TYPICAL = "pindra_model_typical.json"
+TYPICAL_SIM_DB = (-5.6758, -1.6525, 2.3558, 6.2798)
 
 
 @pytest.fixture
@@ -59,31 +66,187 @@ def test_load_transfer_half_at_dc_and_its_pole():
     assert abs(model.load_transfer([pole], 50.0, 100.0, 1e-12)[0]) == pytest.approx(0.5 / math.sqrt(2), rel=1e-6)
 
 
-def test_case_file_gain_and_bandwidth(case):
+@pytest.mark.parametrize("form", ["physical", "sampled"])
+def test_case_file_gain_and_bandwidth(case, form):
     # every setting: ideal Rf/Rin, one-pole A, beta = Rin/(Rin + Rf), 50 ohm into 50 ohm and 1 pF
+    gain_at_load = model.gain_at_load if form == "physical" else model.sampled_gain_at_load
+    bandwidth = model.closed_loop_bandwidth if form == "physical" else model.sampled_bandwidth
     zload = 50 / (1 + 2j * math.pi * 1e6 * 50 * 1e-12)
     for index, setting_db in enumerate(model.SETTINGS_DB):
         ideal = 10 ** (setting_db / 20)
         loop = 1000 / (1 + 1j * 1e6 / 1e5) / (1 + ideal)
         expected = -ideal * loop / (1 + loop) * zload / (50 + zload)
-        gain = model.gain_at_load(case, index, [1e6])[0]
+        gain = gain_at_load(case, index, np.array([1e6]))[0]
         assert gain.real == pytest.approx(expected.real, rel=1e-4)
         assert gain.imag == pytest.approx(expected.imag, rel=1e-3)
-        assert model.closed_loop_bandwidth(case, index) == pytest.approx(1e5 * (1 + 1000 / (1 + ideal)), rel=1e-2)
+        assert bandwidth(case, index) == pytest.approx(1e5 * (1 + 1000 / (1 + ideal)), rel=1e-2)
 
 
 def test_load_read_back_from_transfer(case):
-    assert model.series_resistance(case, 0) == pytest.approx(50.0, rel=1e-6)
-    assert model.load_capacitance(case, 0) == pytest.approx(1e-12, rel=1e-6)
+    assert model.sampled_series_resistance(case, 0) == pytest.approx(50.0, rel=1e-6)
+    assert model.sampled_load_capacitance(case, 0) == pytest.approx(1e-12, rel=1e-6)
+    assert model.dc_load_transfer(case, 0) == pytest.approx(0.5)
 
 
 def test_offset_gain_counts_source_and_loop_gain(case):
-    # Rf + Rsw = Rin = 1k: noise gain 1 + 1000/1050, loop gain 1000/noise gain, load 0.5
+    # Rf + Rsw = Rin = 1k: noise gain 1 + 1000/1050, loop gain A0/noise gain, load 0.5
     noise_gain = 1 + 1000 / 1050
-    loop = 1000 / math.hypot(1, 1) / noise_gain
+    loop = 1000 / noise_gain
     assert model.noise_gain(case, 0) == pytest.approx(noise_gain)
     assert model.offset_gain_load(case, 0) == pytest.approx(
         noise_gain * loop / (1 + loop) * 0.5, rel=1e-3)
+
+
+# physical parameters from one-frequency probes
+
+@pytest.mark.parametrize("gate, miller", [(0.5e-12, 0.1e-12), (0.1e-12, 0.5e-12)])
+def test_miller_split_reads_both_capacitances(gate, miller):
+    f = 2e7
+    first_stage = 30 - 19j
+    admittance = 2j * math.pi * f * (gate + miller * (1 + first_stage))
+    assert model.miller_split(admittance, first_stage, f) == pytest.approx((gate, miller), rel=1e-9)
+
+
+@pytest.mark.parametrize("gain, pole", [(0.8, 9e9), (0.95, 2e9)])
+def test_one_pole_from_one_reading(gain, pole):
+    f = 2e7
+    assert model.one_pole_from_point(gain / (1 + 1j * f / pole), f) == pytest.approx((gain, pole), rel=1e-9)
+
+
+def test_feedback_resistance_and_delay():
+    f = 2e7
+    admittance = 1 / (4000 * (1 + 2j * math.pi * f * 250e-12))
+    assert model.feedback_from_point(admittance, f) == pytest.approx((4000, 250e-12), rel=1e-9)
+
+
+@pytest.mark.parametrize("rseries, cload", [(50.0, 1.1e-12), (60.0, 2e-12)])
+def test_load_from_one_reading(rseries, cload):
+    f = 2e7
+    transfer = model.load_transfer([f], rseries, 100.0, cload)[0]
+    assert model.load_from_point(transfer, f, 100.0) == pytest.approx((rseries, cload), rel=1e-9)
+
+
+def test_string_conductance_of_a_uniform_line():
+    # 20 sections of 200 ohm and 20 fF against the line's Re(Y11 - Y21) to second order
+    f, r, c, n = 1e8, 4000.0, 0.4e-12, 400
+    w = 2 * math.pi * f
+    abcd = np.eye(2, dtype=complex)
+    for _ in range(n):
+        abcd = abcd @ np.array([[1, r / n], [0, 1]]) @ np.array([[1, 0], [1j * w * c / n, 1]])
+    y11, y21 = abcd[1, 1] / abcd[0, 1], 1 / abcd[0, 1]
+    assert model.string_conductance(r, r * c / 6, f) == pytest.approx((y11 - y21).real, rel=0.03)
+
+
+def test_gain_node_from_admittance():
+    assert model.node_from_admittance(0.5e-3 + 2j * math.pi * 1e7 * 2e-12, 1e7) == pytest.approx((0.5e-3, 2e-12))
+
+
+PHYSICAL = {"gm": 25e-3, "cg": 0.6e-12, "cm": 0.1e-12, "g1": 0.6e-3, "c1": 2.8e-12, "af": 0.82, "fpf": 9e9,
+            "rf": 4200.0, "tau": 270e-12, "cn": 0.35e-12, "gn": 2e-6, "rin": 860.0}
+
+
+def physical_case(case, index=3):
+    data = copy.deepcopy(case)
+    values = PHYSICAL
+    data["settings"][index]["gm_pair_s"] = values["gm"]
+    data["settings"][index]["rin_ohm"] = values["rin"]
+    data["settings"][index]["physical"].update({
+        "pair_gate_capacitance_f": values["cg"], "pair_miller_capacitance_f": values["cm"],
+        "gain_node_conductance_s": values["g1"], "gain_node_capacitance_f": values["c1"],
+        "follower_gain": values["af"], "follower_pole_hz": values["fpf"], "feedback_ohm": values["rf"],
+        "feedback_delay_s": values["tau"], "network_capacitance_f": values["cn"],
+        "network_conductance_s": values["gn"]})
+    return data
+
+
+def nodal_gain(f):
+    """The half circuit solved node by node: summing node s, gain node x, output Af vx."""
+    v = PHYSICAL
+    w = 2 * math.pi * f
+    yin, yf = 1 / v["rin"], 1 / (v["rf"] * (1 + 1j * w * v["tau"]))
+    af = v["af"] / (1 + 1j * f / v["fpf"])
+    # the string's own conductance: R C = 6 tau, (w R C)^2 / (24 R)
+    gn = v["gn"] + (w * 6 * v["tau"]) ** 2 / (24 * v["rf"])
+    # s: Yin (1 - vs) + Yf (Af vx - vs) - (Gn + jwCn + jwCg) vs - jwCm (vs - vx) = 0
+    # x: -gm vs + jwCm vs - (G1 + jwC1) vx = 0
+    matrix = np.array([[-(yin + yf + gn + 1j * w * (v["cn"] + v["cg"] + v["cm"])), yf * af + 1j * w * v["cm"]],
+                       [-v["gm"] + 1j * w * v["cm"], -(v["g1"] + 1j * w * v["c1"])]])
+    vs, vx = np.linalg.solve(matrix, np.array([-yin, 0]))
+    return af * vx
+
+
+@pytest.mark.parametrize("f", [1e6, 1e8, 5e8])
+def test_physical_gain_against_nodal_solution(case, f):
+    gain = model.gain_at_pins(physical_case(case), 3, np.array([f]))[0]
+    expected = nodal_gain(f)
+    assert gain.real == pytest.approx(expected.real, rel=1e-9)
+    assert gain.imag == pytest.approx(expected.imag, rel=1e-9)
+
+
+def test_miller_capacitance_lowers_the_gain_at_100_mhz(case):
+    data = physical_case(case)
+    with_miller = abs(model.gain_at_pins(data, 3, np.array([1e8]))[0])
+    data["settings"][3]["physical"]["pair_miller_capacitance_f"] = 0.0
+    assert with_miller < abs(model.gain_at_pins(data, 3, np.array([1e8]))[0]) * 10 ** (-0.2 / 20)
+
+
+def test_physical_parameters_round_trip(case):
+    f = 2e7
+    w = 2 * math.pi * f
+    v = PHYSICAL
+    first_stage = (v["gm"] - 1j * w * v["cm"]) / (v["g1"] + 1j * w * v["c1"])
+    feedback = 1 / (v["rf"] * (1 + 1j * w * v["tau"]))
+    probes = {
+        "gate": 1j * w * (v["cg"] + v["cm"] * (1 + first_stage)),
+        "first_stage": first_stage,
+        "gain_node": v["g1"] + 1j * w * v["c1"],
+        "follower": v["af"] / (1 + 1j * f / v["fpf"]),
+        "load": model.load_transfer([f], 50.0, 100.0, 1.1e-12)[0],
+        "input": 1 / v["rin"],
+        "feedback": feedback,
+        "network": 1 / v["rin"] + feedback + v["gn"] + (w * 6 * v["tau"]) ** 2 / (24 * v["rf"]) + 1j * w * v["cn"],
+    }
+    physical = model.physical_from_probes(probes, f, 100.0)
+    expected = {"pair_gate_capacitance_f": v["cg"], "pair_miller_capacitance_f": v["cm"],
+                "gain_node_conductance_s": v["g1"], "gain_node_capacitance_f": v["c1"], "follower_gain": v["af"],
+                "follower_pole_hz": v["fpf"], "feedback_ohm": v["rf"], "feedback_delay_s": v["tau"],
+                "network_capacitance_f": v["cn"], "network_conductance_s": v["gn"], "series_ohm": 50.0,
+                "load_capacitance_f": 1.1e-12, "probe_hz": f}
+    for key, value in expected.items():
+        assert physical[key] == pytest.approx(value, rel=1e-6), key
+
+
+# a typical run: the physical form against the sampled form and the transistors
+
+@pytest.fixture
+def typical(cases):
+    return model.load_parameters(cases / TYPICAL)
+
+
+def test_typical_physical_form_meets_the_transistors(typical):
+    for index, sim_db in enumerate(TYPICAL_SIM_DB):
+        model_db = 20 * math.log10(abs(model.gain_at_load(typical, index, np.array([1e8]))[0]))
+        sampled_db = 20 * math.log10(abs(model.sampled_gain_at_load(typical, index, np.array([1e8]))[0]))
+        assert abs(model_db - sim_db) < 0.1
+        assert abs(sampled_db - sim_db) < 0.02
+
+
+def test_typical_bandwidth_beside_the_ac_bench(typical):
+    # ac bench at typical, drawn blocks extracted: 560.3 MHz at 0 dB
+    assert model.closed_loop_bandwidth(typical, 0) == pytest.approx(560.3e6, rel=0.05)
+    widths = [model.closed_loop_bandwidth(typical, index) for index in range(4)]
+    assert widths == sorted(widths, reverse=True)
+
+
+def test_typical_parameters_are_physical(typical):
+    for setting in typical["settings"]:
+        physical = setting["physical"]
+        assert 0.1e-12 < physical["pair_gate_capacitance_f"] < 2e-12
+        assert 0.01e-12 < physical["pair_miller_capacitance_f"] < physical["pair_gate_capacitance_f"]
+        assert 1.8e-12 < physical["gain_node_capacitance_f"] < 5e-12
+        assert 0.6 < physical["follower_gain"] < 1.0
+        assert physical["series_ohm"] == pytest.approx(50, rel=0.2)
+        assert physical["load_capacitance_f"] == pytest.approx(1.1e-12, rel=0.1)
 
 
 # offset
@@ -214,6 +377,30 @@ def test_garbled_response_fails(tmp_path, raw):
         model.load_parameters(write(tmp_path, data))
 
 
+@pytest.mark.parametrize("key", ["gain_node_capacitance_f", "follower_pole_hz", "network_conductance_s"])
+def test_missing_physical_key_fails(tmp_path, raw, key):
+    data = copy.deepcopy(raw)
+    del data["settings"][1]["physical"][key]
+    with pytest.raises(model.ParameterError, match=rf"settings\[1\]\.physical: no {key}"):
+        model.load_parameters(write(tmp_path, data))
+
+
+def test_missing_physical_section_fails(tmp_path, raw):
+    data = copy.deepcopy(raw)
+    del data["settings"][0]["physical"]
+    with pytest.raises(model.ParameterError, match="no section physical"):
+        model.load_parameters(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("key, value", [("pair_miller_capacitance_f", -1e-13), ("follower_gain", 0.0),
+                                        ("series_ohm", "50")])
+def test_unphysical_parameter_fails(tmp_path, raw, key, value):
+    data = copy.deepcopy(raw)
+    data["settings"][2]["physical"][key] = value
+    with pytest.raises(model.ParameterError, match=key):
+        model.load_parameters(write(tmp_path, data))
+
+
 def test_settings_out_of_order_fail(tmp_path, raw):
     data = copy.deepcopy(raw)
     data["settings"][0], data["settings"][1] = data["settings"][1], data["settings"][0]
@@ -229,8 +416,6 @@ def test_negative_resistance_fails(tmp_path, raw):
 
 
 # the bench's own readers
-
-sys.path.insert(0, str(ROOT / "scripts"))
 
 import model_bench  # noqa: E402
 
@@ -273,3 +458,42 @@ def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(model_bench.BenchError, match="SIGNOFF_HEADER"):
         model_bench.environment()
+
+
+def test_decks_fill_and_an_unfilled_placeholder_fails():
+    deck = model_bench.fill("closed", HEADER="/h.spice", NETLIST="/n.spice", ROOT="/root", SPOT="1e+08")
+    assert deck.splitlines()[0].startswith("Pindra closed-loop gain")
+    assert "ac lin 1 1e+08 1e+08" in deck and ".include /root/spice/pindra_analog.spice" in deck
+    with pytest.raises(model_bench.BenchError, match="@SPOT@"):
+        model_bench.fill("closed", HEADER="/h.spice", NETLIST="/n.spice", ROOT="/root")
+    with pytest.raises(model_bench.BenchError, match="no deck"):
+        model_bench.fill("absent")
+
+
+def test_every_deck_has_a_title_and_known_placeholders():
+    known = {"HEADER", "NETLIST", "ROOT", "UNIT", "PAIR", "LOAD", "FOLLOWER", "SINK", "PROBE", "SPOT", "LEVELS"}
+    for deck in sorted(model_bench.DECKS.glob("*.sp")):
+        text = deck.read_text()
+        assert text.splitlines()[0].startswith("Pindra"), deck.name
+        assert set(re.findall(r"@([A-Z]+)@", text)) <= known, deck.name
+        assert "set num_threads=1" in text, deck.name
+
+
+def test_complex_reading_and_a_missing_half():
+    values = model_bench.printed("probe_load_re2 = 0.498\nprobe_load_im2 = -1.7e-3\nprobe_gate_re2 = 1\n", "deck")
+    assert model_bench.complex_value(values, "probe_load", 2, "deck") == pytest.approx(0.498 - 1.7e-3j)
+    with pytest.raises(model_bench.BenchError, match="probe_gate_im2"):
+        model_bench.complex_value(values, "probe_gate", 2, "deck")
+
+
+def test_fatal_model_check_fails(tmp_path, monkeypatch):
+    class Result:
+        returncode = 0
+
+    def fake_run(command, cwd, stdout, stderr):
+        stdout.write("Fatal: Pclm = -0.047 is not positive.\n")
+        return Result()
+
+    monkeypatch.setattr(model_bench.subprocess, "run", fake_run)
+    with pytest.raises(model_bench.BenchError, match="Pclm"):
+        model_bench.run_deck(tmp_path, "deck", "title\n.end\n")

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import pindra_model as model  # noqa: E402
@@ -22,308 +23,23 @@ SETTINGS_DB = model.SETTINGS_DB
 SPOT_HZ = 100e6
 YIELD_DRAWS = 20000
 YIELD_SEED = 20250
-COMPARATOR_COPIES = 12
+LOAD_OHM = 100.0
 
-# The comparator deck switches mismatch on by itself, because the bench runs once a corner
-# with the kit's switch off. ngspice keeps the first seed option it reads, so ours comes first.
-COMPARATOR_SEED = 11
+# The physical parameters are read at 20 MHz, five times below the compared frequency.
+PROBE_HZ = 20e6
 
-ANALOG = ROOT / "spice" / "pindra_analog.spice"
+# The opened core must sit at the closed core's operating point for its probes to count.
+OPEN_GM_TOLERANCE = 0.02
+
+DECKS = HERE / "decks"
 TRIM = ROOT / "spice" / "pindra_trim.spice"
-
 
 # log lines that void a run even when ngspice exits with 0
 FAILURE_MARKS = ("timestep too small", "iteration limit", "simulation(s) aborted", "singular matrix",
                  "measurement failed", "meas failed")
 
-
 class BenchError(Exception):
     pass
-
-
-CONTROLS = """\
-vdd vdd 0 {vdd}
-ibias vdd ibias 100u
-
-* controls: trim at mid code, comparator idle, 0 dB tap
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vt5 t5 0 {vdd}
-vcal cal 0 0
-ven cmp_en 0 0
-vclk clk 0 {vdd}
-vsel0 sel0 0 {vdd}
-vsel1 sel1 0 0
-vsel2 sel2 0 0
-vsel3 sel3 0 0
-"""
-
-SELECT_SETTING = """\
-  set kk = "$&k"
-  alter vsel0 dc = 0
-  alter vsel1 dc = 0
-  alter vsel2 dc = 0
-  alter vsel3 dc = 0
-  alter vsel$kk dc = $&supply
-"""
-
-BLOCK_DECK = """\
-Pindra model parameters: open-loop core with its loads, feedback network, trim DAC
-.include @HEADER@
-.include @NETLIST@
-.include @ANALOG@
-
-@CONTROLS@
-* core opened at the pair's gates, as in the open-loop bench
-vcm cm 0 0.9
-rsp cm inp 50
-rsn cm inn 50
-xa inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n
-+ sumfp sumfn sumap suman outp outn outp outn vdd 0 pindra_assembly
-vinjp jp sumap dc 0 ac 1
-vinjn jn suman dc 0 ac -1
-vyp sumfp jp dc 0
-vyn sumfn jn dc 0
-rl loadp loadn 100
-clp loadp 0 1p
-cln loadn 0 1p
-
-* feedback network alone, three copies for its admittances: summing node, output and
-* input driven in turn, the other ports held at the core's levels
-viap iap 0 dc 0.9
-vian ian 0 dc 0.9
-vsap sap 0 dc 0.72 ac 1
-vsan san 0 dc 0.72 ac -1
-voap oap 0 dc 0.55
-voan oan 0 dc 0.55
-xfa iap ian sap san oap oan sel0 sel1 sel2 sel3 cal vdd 0 pindra_fbnet
-vibp ibp 0 dc 0.9
-vibn ibn 0 dc 0.9
-vsbp sbp 0 dc 0.72
-vsbn sbn 0 dc 0.72
-vobp obp 0 dc 0.55 ac 1
-vobn obn 0 dc 0.55 ac -1
-xfb ibp ibn sbp sbn obp obn sel0 sel1 sel2 sel3 cal vdd 0 pindra_fbnet
-vicp icp 0 dc 0.9 ac 1
-vicn icn 0 dc 0.9 ac -1
-vscp scp 0 dc 0.72
-vscn scn 0 dc 0.72
-vocp ocp 0 dc 0.55
-vocn ocn 0 dc 0.55
-xfc icp icn scp scn ocp ocn sel0 sel1 sel2 sel3 cal vdd 0 pindra_fbnet
-
-* trim DAC alone with its own bias block, at codes 0 and 63 and with cal high
-ibd vdd ibd 100u
-xbd cm cm ibd vbd vcmd vdd 0 pindra_bias
-vd0p d0p 0 1.1
-vd0n d0n 0 1.1
-vd63p d63p 0 1.1
-vd63n d63n 0 1.1
-vdhp dhp 0 1.1
-vdhn dhn 0 1.1
-xd0 d0p d0n 0 0 0 0 0 0 0 vbd vdd 0 pindra_trim
-xd63 d63p d63n vdd vdd vdd vdd vdd vdd 0 vbd vdd 0 pindra_trim
-xdh dhp dhn 0 0 0 0 0 0 vdd vbd vdd 0 pindra_trim
-
-* one DAC unit on its own for its gm/ID, because a drawn DAC's devices are renumbered
-vdu du 0 1.1
-@UNIT@
-
-.csparam supply={vdd}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save all @SAVE@
-
-let k = 0
-while k < 4
-@SELECT@
-  op
-  let vsum = v(sumap)
-  let vout = v(outp)
-  let vgain = v(xa.xp)
-  echo "vsum$kk = $&vsum"
-  echo "vout$kk = $&vout"
-  echo "vgain$kk = $&vgain"
-@NETWORK_LEVELS@  alter vd0p dc = vgain
-  alter vd0n dc = vgain
-  alter vd63p dc = vgain
-  alter vd63n dc = vgain
-  alter vdhp dc = vgain
-  alter vdhn dc = vgain
-  alter vdu dc = vgain
-  op
-  let rin = (v(iap) - v(sap)) / (-i(viap))
-@TAP@
-  let rf = (v(sap) - vtap) / i(voap)
-  let rsw = (vtap - v(oap)) / i(voap)
-  echo "rin$kk = $&rin"
-  echo "rf$kk = $&rf"
-  echo "rsw$kk = $&rsw"
-@GM@
-  if k = 0
-    let unit = ((i(vd63n) - i(vd63p)) - (i(vd0n) - i(vd0p))) / 126
-    let half = i(vd0n) - i(vdhn)
-    echo "unit_current = $&unit"
-    echo "half_current = $&half"
-@UNITGM@
-  end
-
-  ac dec 10 1e5 3e9
-  let vg = v(sumap) - v(suman)
-  let a = -(v(outp) - v(outn)) / vg
-  let ypair = (i(vinjp) - i(vinjn)) / vg
-  let hload = (v(loadp) - v(loadn)) / (v(outp) - v(outn))
-  let ysum = (i(vsan) - i(vsap)) / (v(sap) - v(san))
-  let yfeedback = (i(vsbp) - i(vsbn)) / (v(obp) - v(obn))
-  let yinput = (i(vscp) - i(vscn)) / (v(icp) - v(icn))
-  let a_re = real(a)
-  let a_im = imag(a)
-  let ypair_re = real(ypair)
-  let ypair_im = imag(ypair)
-  let hload_re = real(hload)
-  let hload_im = imag(hload)
-  let ysum_re = real(ysum)
-  let ysum_im = imag(ysum)
-  let yfeedback_re = real(yfeedback)
-  let yfeedback_im = imag(yfeedback)
-  let yinput_re = real(yinput)
-  let yinput_im = imag(yinput)
-  wrdata open{$kk}.dat a_re a_im ypair_re ypair_im hload_re hload_im ysum_re ysum_im yfeedback_re yfeedback_im yinput_re yinput_im
-  let k = k + 1
-end
-
-* 0 dB: offset and trim steps in closed loop and with the summing nodes shorted
-alter vsel0 dc = $&supply
-alter vsel1 dc = 0
-alter vsel2 dc = 0
-alter vsel3 dc = 0
-foreach mode 0 1
-  alter vcal dc = 0
-  if $mode = 1
-    alter vcal dc = $&supply
-  end
-  alter vt0 dc = 0
-  alter vinjp dc = 0
-  alter vinjn dc = 0
-  op
-  let dl = v(loadp) - v(loadn)
-  let dout = v(outp) - v(outn)
-  set load0 = "$&dl"
-  set out0 = "$&dout"
-  alter vt0 dc = $&supply
-  op
-  let dl = v(loadp) - v(loadn)
-  let dout = v(outp) - v(outn)
-  set load1 = "$&dl"
-  set out1 = "$&dout"
-  alter vt0 dc = 0
-  alter vinjp dc = 0.5m
-  alter vinjn dc = -0.5m
-  op
-  let dl = v(loadp) - v(loadn)
-  let dout = v(outp) - v(outn)
-  let step_load = $load1 - $load0
-  let step_out = $out1 - $out0
-  let gain_load = (dl - $load0) / 1m
-  let gain_out = (dout - $out0) / 1m
-  let load0 = $load0
-  let out0 = $out0
-  echo "step_load$mode = $&step_load"
-  echo "step_out$mode = $&step_out"
-  echo "offset_gain_load$mode = $&gain_load"
-  echo "offset_gain_out$mode = $&gain_out"
-  echo "mid_load$mode = $&load0"
-  echo "mid_out$mode = $&out0"
-end
-.endc
-.end
-"""
-
-COMPARATOR_DECK = """\
-Pindra comparator offset over mismatched copies, fixed seed
-.option seed=@SEED@
-.include @HEADER@
-.include @NETLIST@
-.param mc_mm_switch=1
-.csparam vdd={vdd}
-
-vsup vdd 0 {vdd}
-vclk clk 0 pulse({vdd} 0 10n 200p 200p {10n-200p} 20n)
-ven en 0 {vdd}
-
-* Each evaluation sees a 0.4 mV larger input than the one before.
-vcm cm 0 0.55
-vdiff dp 0 pwl(0 -12m 20n -12m 1220n 12m)
-eplus inp cm dp 0 0.5
-eminus inn cm dp 0 -0.5
-
-@COPIES@
-.control
-set num_threads=1
-save clk @OUTPUTS@
-tran 100p 1240n
-let vhalf = vdd/2
-foreach i @INDICES@
-  let tq = -1
-  meas tran tq when v(q$i)=vhalf rise=last
-  if tq > 30n
-    let n = floor((tq - 10.1n)/20n)
-    let vos = -12m + 24m*(10.1n + n*20n - 20n)/1200n - 0.2m
-    echo "comparator_offset = $&vos"
-  else
-    echo "comparator_stuck = $i"
-  end
-end
-.endc
-.end
-"""
-
-CLOSED_DECK = """\
-Pindra closed-loop gain at 100 MHz at the four settings, trim at mid code
-.include @HEADER@
-.include @NETLIST@
-.include @ANALOG@
-
-@CONTROLS@
-* source: 50 ohm a side at 0.9 V common mode
-vcm cm 0 0.9
-vsp sp cm dc 0 ac 0.5
-vsn sn cm dc 0 ac -0.5
-rsp sp inp 50
-rsn sn inn 50
-
-xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n vdd 0 pindra_analog
-
-rl loadp loadn 100
-clp loadp 0 1p
-cln loadn 0 1p
-
-.csparam supply={vdd}
-
-.control
-set num_threads=1
-save inp inn loadp loadn
-let k = 0
-while k < 4
-@SELECT@
-  ac lin 1 @SPOT@ @SPOT@
-  let g = (v(loadp) - v(loadn)) / (v(inp) - v(inn))
-  let gdb = db(g)
-  let gdeg = 180 / pi * cph(g)
-  set kk = "$&k"
-  echo "sim_gain$kk = $&gdb"
-  echo "sim_phase$kk = $&gdeg"
-  let k = k + 1
-end
-.endc
-.end
-"""
 
 
 def environment():
@@ -338,13 +54,17 @@ def environment():
     return settings
 
 
-def fill(template, **fields):
-    text = template
+def fill(name, **fields):
+    """A deck of model/decks with its placeholders filled; one left unfilled is an error."""
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise BenchError(f"no deck {path}")
+    text = path.read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z]+@", text)
     if left:
-        raise BenchError(f"deck template left unfilled: {' '.join(sorted(set(left)))}")
+        raise BenchError(f"{path.name}: left unfilled: {' '.join(sorted(set(left)))}")
     return text
 
 
@@ -361,7 +81,7 @@ def run_deck(directory, name, text):
         raise BenchError(f"{deck.name}: ngspice exited with {result.returncode} (see {log})")
     for line in text.splitlines():
         lowered = line.lower()
-        if lowered.startswith("error") or any(mark in lowered for mark in FAILURE_MARKS):
+        if lowered.startswith(("error", "fatal")) or any(mark in lowered for mark in FAILURE_MARKS):
             raise BenchError(f"{deck.name}: {line.strip()}")
     return text
 
@@ -494,38 +214,26 @@ def kit_mismatch(header_text):
     return {key: coefficients[kit] for key, kit in wanted.items()}
 
 
-def gm_lines(devices):
-    lines = []
-    for role, device in devices.items():
-        path = f"@m.xa.xamp.{device['instance']}.msky130_fd_pr__{device['model']}"
-        lines.append(f"    let gm_{role} = {path}[gm]")
-        lines.append(f"    echo \"gm_{role}$kk = $&gm_{role}\"")
-    return "\n".join(lines)
-
-
-def unit_line():
-    """The trim DAC's first unit source as a lone instance, sized as in the DAC's schematic."""
+def unit_device():
+    """Model and sizes of the trim DAC's first unit source, as in the DAC's schematic."""
     for line in TRIM.read_text().splitlines():
         words = line.split("$")[0].split()
         if words and words[0].lower() == "xu0_0":
-            sizes = " ".join(word for word in words if "=" in word)
-            return f"xunit du vbd 0 0 {words[-1 - len(sizes.split())]} {sizes}"
+            sizes = [word for word in words if "=" in word]
+            return " ".join([words[-1 - len(sizes)], *sizes])
     raise BenchError(f"{TRIM}: no unit source xu0_0")
+
+
+def complex_value(values, stem, index, deck):
+    """A complex reading printed as STEM_reK and STEM_imK for setting K."""
+    return take(values, f"{stem}_re{index}", deck) + 1j * take(values, f"{stem}_im{index}", deck)
 
 
 def block_runs(env, directory, netlist_text):
     devices = core_devices(netlist_text)
-    save = " ".join(f"@m.xa.xamp.{d['instance']}.msky130_fd_pr__{d['model']}[gm]" for d in devices.values())
-    unit = "@m.xunit.msky130_fd_pr__nfet_01v8"
-    deck = fill(BLOCK_DECK, HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], ANALOG=ANALOG,
-                CONTROLS=CONTROLS, SELECT=SELECT_SETTING.rstrip("\n"), UNIT=unit_line(),
-                GM=gm_lines(devices).replace("    ", "  "),
-                UNITGM=(f"    let unit_gm_id = {unit}[gm] / {unit}[id]\n"
-                        "    echo \"unit_gm_over_id = $&unit_gm_id\""),
-                SAVE=f"{save} {unit}[gm] {unit}[id]",
-                NETWORK_LEVELS="".join(f"  alter vs{c}{s} dc = vsum\n  alter vo{c}{s} dc = vout\n"
-                                       for c in "abc" for s in "pn"),
-                TAP="\n".join(f"  if k = {k}\n    let vtap = v(xfa.tap{k}p)\n  end" for k in range(4)))
+    deck = fill("blocks", HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT,
+                UNIT=unit_device(), PROBE=f"{PROBE_HZ:.6g}",
+                **{role.upper(): device["instance"] for role, device in devices.items()})
     log = run_deck(directory, "blocks", deck)
     values = printed(log, "blocks.sp")
 
@@ -557,6 +265,8 @@ def block_runs(env, directory, netlist_text):
             "input_admittance_im_s": columns["yinput_im"].tolist(),
             "load_transfer_re": columns["hload_re"].tolist(),
             "load_transfer_im": columns["hload_im"].tolist(),
+            "probes": {key: complex_value(values, f"probe_{key}", index, "blocks.sp")
+                       for key in ("network", "feedback", "input")},
         })
 
     trim = {
@@ -576,28 +286,56 @@ def block_runs(env, directory, netlist_text):
     return devices, settings, trim, calibration
 
 
+def probe_run(env, directory, devices, settings):
+    """The core opened at its summing nodes, held at each setting's closed level and probed."""
+    levels = " ".join(f"{setting['summing_node_v']:.9g}" for setting in settings)
+    deck = fill("probe", HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT,
+                PAIR=devices["pair"]["instance"], PROBE=f"{PROBE_HZ:.6g}", LEVELS=levels)
+    log = run_deck(directory, "probe", deck)
+    values = printed(log, "probe.sp")
+    for index, setting in enumerate(settings):
+        opened = take(values, f"open_gm_pair{index}", "probe.sp")
+        if abs(opened / setting["gm_pair_s"] - 1) > OPEN_GM_TOLERANCE:
+            raise BenchError(f"probe.sp: the opened pair's gm {opened:.5g} S is not the closed core's "
+                             f"{setting['gm_pair_s']:.5g} S at {SETTINGS_DB[index]} dB")
+        setting["probes"].update({key: complex_value(values, f"probe_{key}", index, "probe.sp")
+                                  for key in ("gate", "first_stage", "gain_node", "follower", "load")})
+
+
+def physical_settings(settings):
+    """Each setting's physical parameters from its probes.
+
+    Returns, for each setting, how far (gm1 - j w Cm)/Ynode with gm1 from the operating point
+    misses the first stage's gain as probed.
+    """
+    misses = []
+    for setting in settings:
+        probes = setting.pop("probes")
+        physical = model.physical_from_probes(probes, PROBE_HZ, LOAD_OHM)
+        setting["physical"] = physical
+        stage = (setting["gm_pair_s"] - 2j * math.pi * PROBE_HZ * physical["pair_miller_capacitance_f"]) / probes["gain_node"]
+        misses.append(abs(stage / probes["first_stage"]) - 1)
+    return misses
+
+
 def comparator_run(env, directory):
-    copies = "\n".join(f"x{i} inp inn clk en q{i} vdd 0 pindra_comp\ncq{i} q{i} 0 5f"
-                       for i in range(1, COMPARATOR_COPIES + 1))
-    indices = " ".join(str(i) for i in range(1, COMPARATOR_COPIES + 1))
-    deck = fill(COMPARATOR_DECK, SEED=COMPARATOR_SEED, HEADER=env["SIGNOFF_HEADER"],
-                NETLIST=env["SIGNOFF_NETLIST"], COPIES=copies, INDICES=indices,
-                OUTPUTS=" ".join(f"q{i}" for i in range(1, COMPARATOR_COPIES + 1)))
+    deck = fill("comparator", HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"])
+    copies = len(re.findall(r"(?m)^x\d+ .*pindra_comp\s*$", deck))
     log = run_deck(directory, "comparator", deck)
     values = printed(log, "comparator.sp")
     stuck = [value for key, value in values if key == "comparator_stuck"]
     if stuck:
         raise BenchError(f"comparator.sp: copies {', '.join(str(int(v)) for v in stuck)} never switched")
     offsets = np.array([value for key, value in values if key == "comparator_offset"])
-    if len(offsets) != COMPARATOR_COPIES:
-        raise BenchError(f"comparator.sp: {len(offsets)} offsets read, expected {COMPARATOR_COPIES}")
+    if copies < 2 or len(offsets) != copies:
+        raise BenchError(f"comparator.sp: {len(offsets)} offsets read from {copies} copies")
     return {"copies": len(offsets), "offset_mean_v": float(offsets.mean()),
             "offset_sigma_v": float(offsets.std(ddof=1)), "offsets_v": offsets.tolist()}
 
 
 def closed_loop_run(env, directory):
-    deck = fill(CLOSED_DECK, HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], ANALOG=ANALOG,
-                CONTROLS=CONTROLS, SELECT=SELECT_SETTING.rstrip("\n"), UNIT=unit_line(), SPOT=f"{SPOT_HZ:.6g}")
+    deck = fill("closed", HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT,
+                SPOT=f"{SPOT_HZ:.6g}")
     log = run_deck(directory, "closed", deck)
     values = printed(log, "closed.sp")
     return [(take(values, f"sim_gain{k}", "closed.sp"), take(values, f"sim_phase{k}", "closed.sp"))
@@ -611,13 +349,15 @@ def main():
     header_text = Path(env["SIGNOFF_HEADER"]).read_text()
 
     devices, settings, trim, calibration = block_runs(env, directory, netlist_text)
+    probe_run(env, directory, devices, settings)
+    stage_misses = physical_settings(settings)
     comparator = comparator_run(env, directory)
     parameters = {
         "corner": env["SIGNOFF_CORNER"],
         "temp_c": float(env["SIGNOFF_TEMP"]),
         "vdd_v": float(env["SIGNOFF_VDD"]),
         "input_common_mode_v": 0.9,
-        "load": {"differential_ohm": 100.0},
+        "load": {"differential_ohm": LOAD_OHM},
         "devices": devices,
         "kit_mismatch": kit_mismatch(header_text),
         "network_resistors": network_resistors(netlist_text),
@@ -632,13 +372,17 @@ def main():
     loaded = model.load_parameters(path)
     simulated = closed_loop_run(env, directory)
 
+    # the row's figure from the physical form, the sampled form beside it
     for index, setting in enumerate(SETTINGS_DB):
-        gain = model.gain_at_load(loaded, index, np.array([SPOT_HZ]))[0]
-        model_db = 20 * math.log10(abs(gain))
+        model_db = 20 * math.log10(abs(model.gain_at_load(loaded, index, np.array([SPOT_HZ]))[0]))
+        sampled_db = 20 * math.log10(abs(model.sampled_gain_at_load(loaded, index, np.array([SPOT_HZ]))[0]))
         sim_db = simulated[index][0]
         print(f"model_gain100_{setting}_db = {model_db:.4f}")
         print(f"sim_gain100_{setting}_db = {sim_db:.4f}")
         print(f"gain_error_db = {abs(model_db - sim_db):.4f}")
+        print(f"model_sampled_gain100_{setting}_db = {sampled_db:.4f}")
+        print(f"model_sampled_error100_{setting}_db = {abs(sampled_db - sim_db):.4f}")
+        print(f"model_probe_stage_error_{setting}_pct = {100 * stage_misses[index]:.3f}")
 
     for line in model.summary(loaded):
         print(line)
@@ -655,6 +399,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model.ParameterError, wrdata.RecordError) as error:
+    except (BenchError, model.ParameterError, wrdata.RecordError, ValueError, ZeroDivisionError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -30,7 +30,7 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 | pindra_bias | `spice/pindra_bias.spice` | bias mirror reference and output common-mode reference |
 | pindra_por | `spice/pindra_por.spice` | power-on detector |
 | pindra_ctrl | `rtl/pindra_ctrl.sv` | power-up wait, SAR, gain decode, comparator enable; testbenches in `tb/`, flow settings in `flow/pindra_ctrl/` |
-| model | `model/pindra_model.py` | closed-loop gain, offset before and after trim, calibration yield and thermal noise, with parameters from block runs (`scripts/model_bench.py`) |
+| model | `model/pindra_model.py` | closed-loop gain, offset before and after trim, calibration yield and thermal noise, with parameters from block runs (`model/model_bench.py`, decks in `model/decks/`) |
 | pindra_rser | `spice/pindra_rser.spice` | the two 50 ohm series resistors; drawn in `layout/pindra_rser.py` |
 | pindra_analog | `spice/pindra_analog.spice` | every analog block as `pindra_assembly`, whose loop can be opened by the loop benches, with the follower well junctions and the estimated loads of the wires from the series resistors to the pins |
 | pindra | `spice/pindra.spice` | pindra_analog with the logic in d_cosim, bridges and kit buffers |
@@ -162,7 +162,8 @@ The project needs the sign-off command `signoff`, installed on this machine with
 | `make crossings` | runs the block benches at the crossings and rewrites `doc/crossings.rst` (outside CI, about 20 CPU minutes) |
 | `make gmid` | writes the gm/ID tables to `build/gmid/` |
 | `make plots` | runs `ac`, `loop`, `hd3` and `noise` at the four corners and redraws the plots in `doc/` from them and from the whole run of `make signoff` (needs matplotlib) |
-| `make datasheet` | rewrites the results table of `doc/datasheet.rst` from the whole run of `make signoff` |
+| `make datasheet` | rewrites the results table and the operating-point table of `doc/datasheet.rst` from the whole run of `make signoff` |
+| `make trends` | runs `ac` at the typical process over temperature and supply and rewrites `doc/trends.csv` and `doc/trends.png` (outside CI, 6 runs) |
 | `make logic-verify` | runs the logic's testbench, its reset test and the OpenROAD flow outside signoff |
 
 The block testbenches for the comparator, DAC, detector and bias are in `tests/blocks/`. They
