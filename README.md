@@ -38,7 +38,7 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 ## Results
 
 Every figure below comes from `signoff run signoff/pindra.toml` in ngspice 45, as CI runs it
-(the run of commit d8f1485 on a clean clone). Transistor figures simulate the whole circuit
+(the run of commit b2841bc on a clean clone). Transistor figures simulate the whole circuit
 with the drawn blocks (pindra_amp, pindra_fbnet, pindra_trim, pindra_comp and pindra_rser) from
 their Magic extractions (capacitance only, fingers merged where the schematic draws one
 multi-finger device), pindra_cmfb, pindra_bias and pindra_por as their schematics, and the logic
@@ -52,18 +52,23 @@ every corner.
 |---|---|---|---|---|---|---|
 | Gain into the matched load at 20 MHz, 0 dB, after calibration, typical | -5.80 dB | typical | -6.5 to -5.5 dB | 0.30 dB | transistors, drawn blocks extracted | cal |
 | Gain into the matched load at 20 MHz, 0 dB, after calibration | -6.70 dB (-6.70 to -5.30) | slow_hot | -7 to -5 dB | 0.30 dB | transistors, drawn blocks extracted | cal |
-| Closed-loop -3 dB bandwidth, 0 dB | 449 MHz (449 to 627) | slow_hot | at least 300 MHz | 149 MHz | transistors, drawn blocks extracted | ac |
+| Closed-loop -3 dB bandwidth, 0 dB | 450 MHz (450 to 627) | slow_hot | at least 300 MHz | 149 MHz | transistors, drawn blocks extracted | ac |
 | Loop phase margin, 0 dB (Middlebrook) | 60.4 deg (60.4 to 62.3) | typical | at least 50 deg | 10.4 deg | transistors, drawn blocks extracted | loop |
 | Gain steps at 20 MHz | 3.94 to 4.11 dB | typical | 4 +- 0.5 dB | 0.39 dB | transistors, drawn blocks extracted | ac |
-| HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -53.0 dBc (-65.0 to -53.0) | slow_hot | at most -40 dBc | 13.0 dB | transistors, drawn blocks extracted | hd3 |
+| HD3, 20 MHz, 300 mVppd at the load, 1.62 V | -53.1 dBc (-64.9 to -53.1) | slow_hot | at most -40 dBc | 13.0 dB | transistors, drawn blocks extracted | hd3 |
 | Trimmed offset at the load, slow corner, -40 and 85 C, 8 samples each | 0.44 mV (-0.21 to 0.44) | slow, 85 C, sample 8 | within 3 mV | 2.56 mV | transistors and logic, drawn blocks extracted | cal |
 | Trim code distance from either end, same runs | 22 codes (22 to 31) | slow, -40 C, sample 7 | at least 1 | 21 codes | transistors and logic, drawn blocks extracted | cal |
-| Supply power after calibration, worst setting, typical | 22.58 mW (21.92 to 22.58) | typical, 12 dB | at most 28 mW | 5.42 mW | transistors, drawn blocks extracted | cal |
-| Common-mode loop phase margin | 81.8 deg (81.8 to 86.0) | typical | at least 45 deg | 36.8 deg | transistors, drawn blocks extracted | cmloop |
+| Supply power after calibration, worst setting, typical | 22.77 mW (22.11 to 22.77), with the 100 uA bias | typical, 12 dB | at most 28 mW | 5.23 mW | transistors, drawn blocks extracted | cal |
+| Common-mode loop phase margin | 81.7 deg (81.7 to 85.9) | typical | at least 45 deg | 36.7 deg | transistors, drawn blocks extracted | cmloop |
 | Common-mode settling after a 10 us ramp | settled before the ramp ends | every corner | at most 1000 ns | 1000 ns | transistors and logic, drawn blocks extracted | startup |
-| Output common mode after the ramp | 542.4 mV (542.4 to 544.9) | fast | 525 to 575 mV | 17.4 mV | transistors and logic, drawn blocks extracted | startup |
-| Trimmed offset after a 10 us ramp, slow corner, 2 samples | 0.05 to 0.08 mV | slow | within 3 mV | 2.92 mV | transistors and logic, drawn blocks extracted | startup |
-| Model gain at 100 MHz against the transistors, every setting | 0.009 dB (0.001 to 0.009) | fast | at most 0.5 dB | 0.49 dB | model and transistors | model |
+| Output common mode after the ramp | 542.9 mV (542.9 to 545.4) | fast | 525 to 575 mV | 17.9 mV | transistors and logic, drawn blocks extracted | startup |
+| Trimmed offset after a 10 us ramp, slow corner, 2 samples | -0.14 to 0.06 mV | slow | within 3 mV | 2.86 mV | transistors and logic, drawn blocks extracted | startup |
+| Return loss of the load pins against 100 ohm at 20 MHz (project's row) | 21.1 dB (21.1 to 39.5) | slow_hot | at least 20 dB | 1.1 dB | transistors, drawn blocks extracted | zout |
+| Loop phase margin with the load removed (project's row) | 57.4 deg (57.4 to 58.8) | typical | at least 45 deg | 12.4 deg | transistors, drawn blocks extracted | loop_unloaded |
+| Loop phase margin into 100 ohm and 5 pF a side (project's row) | 59.4 deg (59.4 to 60.9) | typical | at least 45 deg | 14.4 deg | transistors, drawn blocks extracted | loop_cload |
+| Trimmed offset after a 2 us supply dip to 1.0 V (project's row) | 0.12 mV (0.10 to 0.12) | slow | within 3 mV | 2.88 mV | transistors and logic, drawn blocks extracted | dip |
+| Smallest Vds - Vdsat in pindra_amp and pindra_cmfb (project's row) | 47 mV (47 to 287) | slow | at least 0 mV | 47 mV | transistors, pindra_amp extracted | op |
+| Model gain at 100 MHz against the transistors, every setting, open loop from physical parameters | 0.041 dB (0.001 to 0.041) | slow_hot | at most 0.5 dB | 0.46 dB | model and transistors | model |
 | Calibration yield over 20,000 draws, slow corner (stretch) | 100% | slow | at least 99.5% | 0.5% | model | model |
 | Noise figure at 12 dB, 50 MHz, 100 ohm source (stretch) | 15.57 dB (13.43 to 15.57) | slow_hot | at most 16 dB | 0.43 dB | transistors, drawn blocks extracted, .noise | noise |
 | Logic testbench failures over 1,219 calibrations | 0 | | 0 | | RTL, Icarus | sar_bench |
@@ -83,13 +88,19 @@ segment (now drawn from the schematic into the layout), wire loads typed in pico
 bit decided a clock early and a feedback network drawn to rounded lengths, are each caught by
 their row.
 
+The datasheet also gives the typical characteristics from the same run: the bandwidth at
+every setting beside the model's prediction, the output impedance and return loss up to 1 GHz,
+the loop margin off the nominal load, the recovery from a supply dip, gain and bandwidth against
+temperature and supply (`make trends`), and the operating point of every device of pindra_amp
+and pindra_cmfb.
+
 ![Closed-loop response at each corner](doc/closed_loop.png)
 
 ![Calibration transient](doc/calibration_typical.png)
 
 `scripts/plots.py` draws both plots, and those of the datasheet, from the same run: the
 closed-loop response from the `ac` runs at the four corners and the calibration transient from
-the `cal` run at typical, both from the run of d8f1485 with the drawn blocks extracted.
+the `cal` run at typical, both from the run of b2841bc with the drawn blocks extracted.
 
 Each block's shortest bench was also run once at the crossings of the specification's ranges
 (fast transistors at the low supply, slow and cold at the high supply, passives against
@@ -171,9 +182,9 @@ run through the crossings configuration, for example
 `signoff sim crossings/pindra_crossings.toml por_tran --corner slow`.
 
 CI (`.ci/run`) installs what the project uses, builds the logic and the layout from source,
-runs the pytest tests and `make signoff`. On a clean clone of commit d8f1485 with an empty
-HOME on this 8-core machine, with the locked limits beside it, `.ci/run` took 12 min 13 s of
-wall time and 71 CPU minutes, inside the 30 minutes aimed at.
+runs the pytest tests and `make signoff`. On a clean clone of commit b2841bc with an empty
+HOME on this 8-core machine, with the locked limits beside it, `.ci/run` took 13 min 0 s of
+wall time and 78 CPU minutes, inside the 30 minutes aimed at.
 
 ## Documents
 
