@@ -20,14 +20,7 @@ ANCHOR_DEG = 45.0
 
 def read_sweep(path):
     """Frequency and the loop columns of an ngspice wrdata file."""
-    names, data, _ = wrdata.read(path)
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise LoopError(f"{path}: no column {', '.join(missing)} (columns: {' '.join(names[1:])})")
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise LoopError(f"{path}: frequencies are not positive and increasing")
-    return frequency, {name: data[:, names.index(name)] for name in COLUMNS}
+    return wrdata.read_sweep(path, COLUMNS)
 
 
 def loop_gain(tv, ti):

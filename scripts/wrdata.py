@@ -37,6 +37,18 @@ def read(path):
     return names, data, scale_text
 
 
+def read_sweep(path, columns):
+    """Frequency and the named columns of a sweep, whose frequencies must rise from above zero."""
+    names, data, _ = read(path)
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)} (columns: {' '.join(names[1:])})")
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise RecordError(f"{path}: frequencies are not positive and increasing")
+    return frequency, {name: data[:, names.index(name)] for name in columns}
+
+
 def in_run_folder(name):
     """A file of the bench's run folder, for a post script called with no file."""
     directory = os.environ.get("SIGNOFF_DIR")

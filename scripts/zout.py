@@ -21,14 +21,7 @@ AGREEMENT_DB = 0.05
 
 def read_sweep(path):
     """Frequency and the impedance columns of the bench's wrdata file."""
-    names, data, _ = wrdata.read(path)
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise ZoutError(f"{path}: no column {', '.join(missing)} (columns: {' '.join(names[1:])})")
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
-        raise ZoutError(f"{path}: frequencies are not positive and increasing")
-    return frequency, {name: data[:, names.index(name)] for name in COLUMNS}
+    return wrdata.read_sweep(path, COLUMNS)
 
 
 def return_loss_db(impedance, reference=REFERENCE_OHM):
