@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block runs at one corner, the Python model of Pindra, and the whole circuit's gain at 100 MHz."""
+"""Block runs at one corner, the Python model of Pindra, the whole circuit's gain at 100 MHz and the bandpass section's tuning."""
 
 import json
 import math
@@ -333,6 +333,20 @@ def comparator_run(env, directory):
             "offset_sigma_v": float(offsets.std(ddof=1)), "offsets_v": offsets.tolist()}
 
 
+BPF_READINGS = ("suma_in", "suma_outa", "suma_outb", "suma_self", "sumb_outa", "sumb_outb", "sumb_self")
+
+
+def bpf_network_run(env, directory, netlist_text):
+    """The bandpass network alone, its admittances at code 0 and with each bit alone."""
+    subcircuit(netlist_text, "pindra_bpf_net")
+    deck = fill("bpf_net", HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], PROBE=f"{PROBE_HZ:.6g}")
+    log = run_deck(directory, "bpf_net", deck)
+    values = printed(log, "bpf_net.sp")
+    readings = [{key: complex_value(values, key, index, "bpf_net.sp") for key in BPF_READINGS}
+                for index in range(model.TUNE_BITS + 1)]
+    return model.bpf_network_from_probes(readings, PROBE_HZ)
+
+
 def closed_loop_run(env, directory):
     deck = fill("closed", HEADER=env["SIGNOFF_HEADER"], NETLIST=env["SIGNOFF_NETLIST"], ROOT=ROOT,
                 SPOT=f"{SPOT_HZ:.6g}")
@@ -352,6 +366,7 @@ def main():
     probe_run(env, directory, devices, settings)
     stage_misses = physical_settings(settings)
     comparator = comparator_run(env, directory)
+    bpf_network = bpf_network_run(env, directory, netlist_text)
     parameters = {
         "corner": env["SIGNOFF_CORNER"],
         "temp_c": float(env["SIGNOFF_TEMP"]),
@@ -365,11 +380,13 @@ def main():
         "trim": trim,
         "calibration": calibration,
         "comparator": comparator,
+        "bpf_network": bpf_network,
     }
     path = directory / "pindra_model.json"
     path.write_text(json.dumps(parameters, indent=1))
 
     loaded = model.load_parameters(path)
+    network = model.load_bpf_network(json.loads(path.read_text()).get("bpf_network"))
     simulated = closed_loop_run(env, directory)
 
     # the row's figure from the physical form, the sampled form beside it
@@ -385,6 +402,8 @@ def main():
         print(f"model_probe_stage_error_{setting}_pct = {100 * stage_misses[index]:.3f}")
 
     for line in model.summary(loaded):
+        print(line)
+    for line in model.bpf_summary(network, loaded):
         print(line)
 
     if env["SIGNOFF_CORNER"] == "slow":

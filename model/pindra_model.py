@@ -14,6 +14,9 @@ response from the same runs is kept as a cross-check. Records too long for CI us
 the trimmed offset over many power-ups (calibration_yield, with every unit of the trim DAC and
 the comparator drawn afresh) and the trim DAC's step at every code. A missing or garbled
 parameter is an error.
+
+The bandpass section is solved node by node with the core's open loop at 0 dB for both of its
+amplifiers, and its network's values are read from a run of the network alone.
 """
 
 import json
@@ -628,6 +631,197 @@ def noise_densities(parameters, index):
         "input_v": math.sqrt(total - source) / gain_pins_to_load,
         "noise_figure_db": 10 * math.log10(total / source),
     }
+
+
+# bandpass section
+
+TUNE_BITS = 6
+TUNE_CODES = 2 ** TUNE_BITS
+BPF_TARGET_HZ = 20e6
+BPF_RESISTORS = ("r1_ohm", "rq_ohm", "r2_ohm", "r3_ohm")
+
+
+def load_bpf_network(mapping, where="bpf_network"):
+    """The bandpass network's values at the corner, checked and converted."""
+    network = {key: _positive(mapping, key, where) for key in BPF_RESISTORS + ("c1_fixed_f", "c2_fixed_f")}
+    for node in ("a", "b"):
+        network[f"shunt_{node}_s"] = _non_negative(mapping, f"shunt_{node}_s", where)
+        network[f"shunt_{node}_f"] = _non_negative(mapping, f"shunt_{node}_f", where)
+    for name in ("c1_bank", "c2_bank"):
+        bank = _section(mapping, name, where)
+        capacitance = _array(bank, "capacitance_f", f"{where}.{name}", TUNE_BITS)
+        switch = _array(bank, "switch_ohm", f"{where}.{name}", TUNE_BITS)
+        if np.any(capacitance <= 0) or np.any(switch < 0):
+            raise ParameterError(f"{where}.{name}: a capacitance not positive or a switch negative")
+        network[name] = {"capacitance_f": capacitance, "switch_ohm": switch}
+    return network
+
+
+def binary_bank(unit_f, msb_ohm, bits=TUNE_BITS):
+    """Bit k: 2^k units behind a switch of 2^k fingers, so Ck = 2^k Cu and Rk = Rmsb 2^(bits-1-k)."""
+    weight = 2.0 ** np.arange(bits)
+    return {"capacitance_f": unit_f * weight, "switch_ohm": msb_ohm * weight[-1] / weight}
+
+
+def bank_admittance(fixed_f, bank, code, frequency):
+    """Yc = j w Cfix + sum over the bits set in the code of j w Ck / (1 + j w Ck Rk)."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    admittance = s * fixed_f
+    for bit, (capacitance, switch) in enumerate(zip(bank["capacitance_f"], bank["switch_ohm"])):
+        if (code >> bit) & 1:
+            admittance = admittance + s * capacitance / (1 + s * capacitance * switch)
+    return admittance
+
+
+def bpf_transfer(network, code, frequency, gain, pair):
+    """Input pins to amp A's follower outputs, per side of the differential half circuit.
+
+    gain(f) is A from the pair's gates to the follower outputs, pair(f) the pair's Ypair. With
+    xa = -A va and xb = -A vb, and R3 from amp B's other side (so it sees -xb):
+        Y1 (vin - va) + (YQ + YC1)(xa - va) + Y3 (-xb - va) = (Ypair + Ysa) va
+        Y2 (xa - vb) + YC2 (xb - vb) = (Ypair + Ysb) vb
+    and so H = xa/vin = -Y1 / (YQ + YC1 + Ya/A + Y2 Y3 / (YC2 + Yb/A)), where Ya and Yb are
+    everything at each summing node. With A infinite it is
+    -G0 (w0/Q) s / (s^2 + (w0/Q) s + w0^2), w0 = 1/(R C), Q = RQ/R, G0 = RQ/R1.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    w = 2 * math.pi * frequency
+    y1, yq, y2, y3 = (1 / network[key] for key in BPF_RESISTORS)
+    yc1 = bank_admittance(network["c1_fixed_f"], network["c1_bank"], code, frequency)
+    yc2 = bank_admittance(network["c2_fixed_f"], network["c2_bank"], code, frequency)
+    a, ypair = gain(frequency), pair(frequency)
+    ya = y1 + yq + yc1 + y3 + ypair + network["shunt_a_s"] + 1j * w * network["shunt_a_f"]
+    yb = y2 + yc2 + ypair + network["shunt_b_s"] + 1j * w * network["shunt_b_f"]
+    return -y1 / (yq + yc1 + ya / a + y2 * y3 / (yc2 + yb / a))
+
+
+def bpf_amplifier(parameters, index=0):
+    """A(f) and Ypair(f) of the core at one setting, each a function of frequency.
+
+    A is read with the follower driving the series resistors and the load. Amp B drives only
+    the network, so its real gain is a little higher and the section's Q a little above ours.
+    """
+    return (lambda frequency: open_loop(parameters, index, frequency),
+            lambda frequency: pair_admittance(parameters, index, frequency))
+
+
+def _magnitude(transfer, frequency):
+    return np.abs(transfer(np.atleast_1d(np.asarray(frequency, dtype=float))))
+
+
+def _crossing(transfer, level, low, high, steps=60):
+    """Frequency between low and high where |H| passes level, by bisection in log f."""
+    low_above = _magnitude(transfer, low)[0] > level
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if (_magnitude(transfer, middle)[0] > level) == low_above:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def peak_figures(transfer, estimate_hz, span=10.0, points=401, rounds=5):
+    """f0 at the largest |H|, Q = f0 / (f+ - f-) between its -3 dB points, and |H(f0)|.
+
+    The peak is searched from estimate/span to estimate*span by zooming a log grid around the
+    largest point, and the -3 dB points by bisection on each side of it.
+    """
+    frequency = np.geomspace(estimate_hz / span, estimate_hz * span, points)
+    magnitude = _magnitude(transfer, frequency)
+    if not np.all(np.isfinite(magnitude)):
+        raise ValueError("the transfer is not finite")
+    i = int(np.argmax(magnitude))
+    if i == 0 or i == points - 1:
+        raise ValueError(f"no peak between {frequency[0]:.3g} and {frequency[-1]:.3g} Hz")
+    edges = frequency[0], frequency[-1]
+    for _ in range(rounds):
+        frequency = np.geomspace(frequency[max(i - 1, 0)], frequency[min(i + 1, points - 1)], points)
+        magnitude = _magnitude(transfer, frequency)
+        i = int(np.argmax(magnitude))
+    center, peak = frequency[i], magnitude[i]
+    level = peak / math.sqrt(2)
+    if _magnitude(transfer, edges[0])[0] >= level or _magnitude(transfer, edges[1])[0] >= level:
+        raise ValueError("the response does not fall 3 dB on both sides of its peak")
+    lower = _crossing(transfer, level, edges[0], center)
+    upper = _crossing(transfer, level, center, edges[1])
+    return {"f0_hz": center, "q": center / (upper - lower), "gain": peak}
+
+
+def bpf_estimate_hz(network, code):
+    """1 / (2 pi sqrt(R2 R3 C1 C2)) at the code, switches left out."""
+    c1 = network["c1_fixed_f"] + sum(c for bit, c in enumerate(network["c1_bank"]["capacitance_f"]) if (code >> bit) & 1)
+    c2 = network["c2_fixed_f"] + sum(c for bit, c in enumerate(network["c2_bank"]["capacitance_f"]) if (code >> bit) & 1)
+    return 1 / (2 * math.pi * math.sqrt(network["r2_ohm"] * network["r3_ohm"] * c1 * c2))
+
+
+def bpf_figures(network, code, gain, pair):
+    """f0, Q and gain at f0 of the section at one tune code."""
+    if not 0 <= code < TUNE_CODES:
+        raise ValueError(f"tune code {code} outside 0 to {TUNE_CODES - 1}")
+    return peak_figures(lambda f: bpf_transfer(network, code, f, gain, pair), bpf_estimate_hz(network, code))
+
+
+def bpf_tuned_code(network, gain, pair, target_hz=BPF_TARGET_HZ):
+    """The code whose f0 is nearest the target, with f0 at every code."""
+    centers = np.array([bpf_figures(network, code, gain, pair)["f0_hz"] for code in range(TUNE_CODES)])
+    return int(np.argmin(np.abs(centers - target_hz))), centers
+
+
+def bpf_network_from_probes(readings, frequency):
+    """Network values from admittances read with one summing-node pair driven at a time.
+
+    readings[0] is at code 0 and readings[k + 1] with bit k alone. At code 0: Y1 = Ysa,in;
+    YQ + YC1 = Ysa,outa; Y3 = -Ysa,outb (sides crossed); Y2 = Ysb,outa; YC2 = Ysb,outb. RQ is
+    taken from the real part of YQ + YC1, because the capacitors have no loss with the bank off.
+    Bit k's branch is the step it makes alone: 1/(Y(bit k) - Y(0)) = Rk + 1/(j w Ck). The
+    shunt at each summing node is its own admittance beyond those branches.
+    """
+    w = 2 * math.pi * frequency
+    if len(readings) != TUNE_BITS + 1:
+        raise ValueError(f"{len(readings)} codes read, expected {TUNE_BITS + 1}")
+    base = readings[0]
+    yq_c1 = base["suma_outa"]
+    network = {
+        "r1_ohm": 1 / base["suma_in"].real,
+        "rq_ohm": 1 / yq_c1.real,
+        "r2_ohm": 1 / base["sumb_outa"].real,
+        "r3_ohm": -1 / base["suma_outb"].real,
+        "c1_fixed_f": yq_c1.imag / w,
+        "c2_fixed_f": base["sumb_outb"].imag / w,
+    }
+    shunt_a = base["suma_self"] - base["suma_in"] - yq_c1 + base["suma_outb"]
+    shunt_b = base["sumb_self"] - base["sumb_outa"] - base["sumb_outb"]
+    network.update({"shunt_a_s": shunt_a.real, "shunt_a_f": shunt_a.imag / w,
+                    "shunt_b_s": shunt_b.real, "shunt_b_f": shunt_b.imag / w})
+    for name, key in (("c1_bank", "suma_outa"), ("c2_bank", "sumb_outb")):
+        branch = 1 / np.array([reading[key] - base[key] for reading in readings[1:]])
+        network[name] = {"capacitance_f": (-1 / (w * branch.imag)).tolist(), "switch_ohm": branch.real.tolist()}
+    return network
+
+
+def bpf_summary(network, parameters, index=0):
+    """Lines for the bench: the code for 20 MHz, its f0, Q and gain, and the tuning range."""
+    gain, pair = bpf_amplifier(parameters, index)
+    code, centers = bpf_tuned_code(network, gain, pair)
+    tuned = bpf_figures(network, code, gain, pair)
+    return [
+        f"model_bpf_code = {code}",
+        f"model_bpf_f0_mhz = {tuned['f0_hz'] / 1e6:.4f}",
+        f"model_bpf_q = {tuned['q']:.4f}",
+        f"model_bpf_gain_db = {20 * math.log10(tuned['gain']):.4f}",
+        f"model_bpf_f0_code0_mhz = {centers[0] / 1e6:.4f}",
+        f"model_bpf_f0_code63_mhz = {centers[-1] / 1e6:.4f}",
+        f"model_bpf_r1_ohm = {network['r1_ohm']:.2f}",
+        f"model_bpf_rq_ohm = {network['rq_ohm']:.2f}",
+        f"model_bpf_r2_ohm = {network['r2_ohm']:.2f}",
+        f"model_bpf_r3_ohm = {network['r3_ohm']:.2f}",
+        f"model_bpf_c1_fixed_pf = {1e12 * network['c1_fixed_f']:.4f}",
+        f"model_bpf_unit_ff = {1e15 * network['c1_bank']['capacitance_f'][0]:.3f}",
+        f"model_bpf_switch_msb_ohm = {network['c1_bank']['switch_ohm'][-1]:.3f}",
+        f"model_bpf_shunt_a_ms = {1e3 * network['shunt_a_s']:.4f}",
+        f"model_bpf_open_loop20 = {abs(gain(np.array([BPF_TARGET_HZ]))[0]):.3f}",
+    ]
 
 
 # summary lines for the bench

@@ -415,6 +415,169 @@ def test_negative_resistance_fails(tmp_path, raw):
         model.load_parameters(write(tmp_path, data))
 
 
+# bandpass section
+
+BPF_NETWORK_TYPICAL = "pindra_bpf_network_typical.json"
+
+
+def ideal_amplifier(a=1e9):
+    return (lambda f: np.full(np.shape(f), a, dtype=complex),
+            lambda f: np.zeros(np.shape(f), dtype=complex))
+
+
+def bpf_case(r1=1959.0, rq=2460.0, r2=1000.0, r3=1000.0, c1=5.18e-12, c2=5.18e-12, unit=74e-15, msb=0.0):
+    return {"r1_ohm": r1, "rq_ohm": rq, "r2_ohm": r2, "r3_ohm": r3, "c1_fixed_f": c1, "c2_fixed_f": c2,
+            "shunt_a_s": 1.1e-3, "shunt_a_f": 0.35e-12, "shunt_b_s": 1.2e-3, "shunt_b_f": 0.26e-12,
+            "c1_bank": model.binary_bank(unit, msb), "c2_bank": model.binary_bank(unit, msb)}
+
+
+@pytest.mark.parametrize("code", [0, 30, 63])
+def test_bpf_ideal_amplifiers_give_the_textbook_section(code):
+    network = bpf_case()
+    c = 5.18e-12 + code * 74e-15
+    figures = model.bpf_figures(network, code, *ideal_amplifier())
+    assert figures["f0_hz"] == pytest.approx(1 / (2 * math.pi * 1000.0 * c), rel=1e-3)
+    assert figures["q"] == pytest.approx(2460.0 / 1000.0, rel=1e-3)
+    assert figures["gain"] == pytest.approx(2460.0 / 1959.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("r2, r3, c1, c2", [(800.0, 1250.0, 6e-12, 4e-12), (1250.0, 800.0, 4e-12, 6e-12)])
+def test_bpf_unequal_integrators(r2, r3, c1, c2):
+    # w0^2 = 1/(R2 R3 C1 C2), Q = w0 RQ C1
+    network = bpf_case(r2=r2, r3=r3, c1=c1, c2=c2)
+    w0 = 1 / math.sqrt(r2 * r3 * c1 * c2)
+    figures = model.bpf_figures(network, 0, *ideal_amplifier())
+    assert figures["f0_hz"] == pytest.approx(w0 / (2 * math.pi), rel=1e-3)
+    assert figures["q"] == pytest.approx(w0 * 2460.0 * c1, rel=1e-3)
+
+
+@pytest.mark.parametrize("a", [100.0, 30.0])
+def test_bpf_finite_gain_lowers_q_as_by_hand(a):
+    # With a real A and no pair, node A gains (G1 + GQ + G3)/A of damping and both
+    # capacitors C/A more, and amp B leaks G2/A. The denominator is
+    # (GQ' + s C')(s C' + G2/A) + G2 G3, so w0 = sqrt(GQ' G2/A + G2 G3)/C', Q = w0 C'/(GQ' + G2/A).
+    network = bpf_case()
+    network.update(shunt_a_s=0.0, shunt_a_f=0.0, shunt_b_s=0.0, shunt_b_f=0.0)
+    g1, gq, g = 1 / 1959.0, 1 / 2460.0, 1 / 1000.0
+    c = (5.18e-12 + 30 * 74e-15) * (1 + 1 / a)
+    gq_loaded = gq + (g1 + gq + g) / a
+    w0 = math.sqrt(gq_loaded * g / a + g * g) / c
+    q = w0 * c / (gq_loaded + g / a)
+    figures = model.bpf_figures(network, 30, *ideal_amplifier(a))
+    assert figures["q"] == pytest.approx(q, rel=1e-3)
+    assert figures["f0_hz"] == pytest.approx(w0 / (2 * math.pi), rel=1e-3)
+    assert figures["q"] < 2.46 * (1 - 3 / a)
+
+
+def test_bpf_switch_resistance_lowers_q():
+    ideal = model.bpf_figures(bpf_case(), 63, *ideal_amplifier())
+    switched = model.bpf_figures(bpf_case(msb=20.0), 63, *ideal_amplifier())
+    assert switched["q"] < ideal["q"] * 0.995
+    assert switched["f0_hz"] == pytest.approx(ideal["f0_hz"], rel=2e-3)
+
+
+def test_bank_admittance_counts_set_bits_only():
+    bank = model.binary_bank(1e-13, 10.0)
+    assert bank["switch_ohm"][0] == pytest.approx(320.0) and bank["capacitance_f"][5] == pytest.approx(3.2e-12)
+    w = 2 * math.pi * 1e3
+    assert model.bank_admittance(1e-12, bank, 0b100001, [1e3])[0].imag == pytest.approx(w * 4.3e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("share, expected", [(0.3, 20), (0.7, 21)])
+def test_bpf_tuned_code_is_the_nearest(share, expected):
+    network = bpf_case()
+    f20, f21 = (1 / (2 * math.pi * 1000.0 * (5.18e-12 + k * 74e-15)) for k in (20, 21))
+    code, centers = model.bpf_tuned_code(network, *ideal_amplifier(), target_hz=f20 + share * (f21 - f20))
+    assert code == expected
+    assert np.all(np.diff(centers) < 0)
+
+
+def test_bpf_code_outside_the_bank_fails():
+    with pytest.raises(ValueError, match="tune code 64"):
+        model.bpf_figures(bpf_case(), 64, *ideal_amplifier())
+
+
+def test_peak_without_a_peak_fails():
+    with pytest.raises(ValueError, match="no peak"):
+        model.peak_figures(lambda f: 1 / (1 + 1j * f / 1e6), 1e6)
+
+
+def bpf_readings(network, frequency):
+    """What the network run reads at code 0 and with each bit alone."""
+    g1, gq, g2, g3 = (1 / network[key] for key in model.BPF_RESISTORS)
+    w = 2 * math.pi * frequency
+    shunt_a = network["shunt_a_s"] + 1j * w * network["shunt_a_f"]
+    shunt_b = network["shunt_b_s"] + 1j * w * network["shunt_b_f"]
+    readings = []
+    for code in [0] + [1 << bit for bit in range(model.TUNE_BITS)]:
+        yc1 = model.bank_admittance(network["c1_fixed_f"], network["c1_bank"], code, [frequency])[0]
+        yc2 = model.bank_admittance(network["c2_fixed_f"], network["c2_bank"], code, [frequency])[0]
+        readings.append({"suma_in": g1, "suma_outa": gq + yc1, "suma_outb": -g3,
+                         "suma_self": g1 + gq + yc1 + g3 + shunt_a,
+                         "sumb_outa": g2, "sumb_outb": yc2, "sumb_self": g2 + yc2 + shunt_b})
+    return readings
+
+
+def test_bpf_network_round_trip():
+    network = bpf_case(r2=990.0, r3=1010.0, c2=5.3e-12, msb=10.0)
+    read = model.bpf_network_from_probes(bpf_readings(network, 2e7), 2e7)
+    for key, value in network.items():
+        if isinstance(value, dict):
+            for part in ("capacitance_f", "switch_ohm"):
+                assert np.allclose(read[key][part], value[part], rtol=1e-6), key
+        else:
+            assert read[key] == pytest.approx(value, rel=1e-6), key
+    assert model.load_bpf_network(json.loads(json.dumps(read)))["r3_ohm"] == pytest.approx(1010.0)
+    with pytest.raises(ValueError, match="6 codes"):
+        model.bpf_network_from_probes(bpf_readings(network, 2e7)[:6], 2e7)
+
+
+@pytest.fixture
+def bpf_raw(cases):
+    return json.loads((cases / BPF_NETWORK_TYPICAL).read_text())
+
+
+@pytest.mark.parametrize("key", ["r1_ohm", "rq_ohm", "c2_fixed_f", "shunt_b_s", "c1_bank"])
+def test_bpf_missing_value_fails(bpf_raw, key):
+    del bpf_raw[key]
+    with pytest.raises(model.ParameterError, match=key):
+        model.load_bpf_network(bpf_raw)
+
+
+@pytest.mark.parametrize("key, value", [("r2_ohm", "1000"), ("r3_ohm", float("nan")), ("rq_ohm", -2460.0),
+                                        ("c1_fixed_f", 0.0), ("shunt_a_f", -1e-13), ("r1_ohm", True)])
+def test_bpf_garbled_value_fails(bpf_raw, key, value):
+    bpf_raw[key] = value
+    with pytest.raises(model.ParameterError, match=key):
+        model.load_bpf_network(bpf_raw)
+
+
+@pytest.mark.parametrize("part, value", [("capacitance_f", [7e-14] * 5), ("switch_ohm", [300, 150, 80, 40, 20, -1]),
+                                         ("capacitance_f", [7e-14, 0, 3e-13, 6e-13, 1.2e-12, 2.4e-12])])
+def test_bpf_garbled_bank_fails(bpf_raw, part, value):
+    bpf_raw["c2_bank"][part] = value
+    with pytest.raises(model.ParameterError, match="c2_bank"):
+        model.load_bpf_network(bpf_raw)
+
+
+def test_bpf_no_network_fails():
+    with pytest.raises(model.ParameterError, match="r1_ohm"):
+        model.load_bpf_network(None)
+
+
+def test_typical_bpf_beside_the_transistors(typical, bpf_raw):
+    # bpf_ac bench at typical (network schematic, pindra_amp extracted): 20 MHz, Q 2.00 and
+    # 0 dB near code 30
+    network = model.load_bpf_network(bpf_raw)
+    lines = dict(line.split(" = ") for line in model.bpf_summary(network, typical))
+    assert abs(int(lines["model_bpf_code"]) - 30) <= 1
+    assert float(lines["model_bpf_f0_mhz"]) == pytest.approx(20.0, rel=0.01)
+    assert float(lines["model_bpf_q"]) == pytest.approx(2.0, rel=0.03)
+    assert abs(float(lines["model_bpf_gain_db"])) < 0.3
+    assert float(lines["model_bpf_f0_code0_mhz"]) > 25 > 16 > float(lines["model_bpf_f0_code63_mhz"])
+    assert not any(name.startswith("bpf_") for name in lines)
+
+
 # the bench's own readers
 
 import model_bench  # noqa: E402
@@ -497,3 +660,9 @@ def test_fatal_model_check_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench.subprocess, "run", fake_run)
     with pytest.raises(model_bench.BenchError, match="Pclm"):
         model_bench.run_deck(tmp_path, "deck", "title\n.end\n")
+
+
+def test_bpf_network_run_without_the_section_fails(tmp_path):
+    env = {"SIGNOFF_HEADER": "/h.spice", "SIGNOFF_NETLIST": "/n.spice"}
+    with pytest.raises(model_bench.BenchError, match="pindra_bpf_net"):
+        model_bench.bpf_network_run(env, tmp_path, ".subckt pindra_amp a b\n.ends\n")
