@@ -522,7 +522,7 @@ Results
 
 The table gives every row of the specification at every corner from
 ``signoff run signoff/pindra.toml``, the run that CI makes, here on a clean clone of commit
-b2841bc. Transistor rows simulate the whole circuit with the drawn blocks (pindra_amp,
+073134d. Transistor rows simulate the whole circuit with the drawn blocks (pindra_amp,
 pindra_fbnet, pindra_trim, pindra_comp and pindra_rser) extracted from their layouts
 (capacitance only), pindra_cmfb, pindra_bias and pindra_por as their schematics, and the logic
 in the loop where it acts. A cell with a range holds
@@ -763,6 +763,94 @@ logic rows from the RTL and the routed netlist, which no transistor corner bears
      - -
      - no limit
      - transistors, drawn blocks extracted
+   * - bpf_f0
+     - at most 3 %
+     - 0.01706
+     - 0.1285
+     - 0.448
+     - 0.2852
+     - 2.552 at slow_hot
+     - transistors, drawn blocks extracted
+   * - bpf_q
+     - 1.8 to 2.2
+     - 1.998
+     - 2.009
+     - 1.919
+     - 1.88
+     - 0.0799 at fast
+     - transistors, drawn blocks extracted
+   * - bpf_gain
+     - -0.5 to 0.5 dB
+     - 0.2665
+     - 0.2866
+     - -0.1518
+     - -0.2835
+     - 0.2134 at slow
+     - transistors, drawn blocks extracted
+   * - bpf_code_margin
+     - at least 1 codes
+     - 30
+     - 9
+     - 4
+     - 3
+     - 2 at fast
+     - transistors, drawn blocks extracted
+   * - bpf_phase_margin_a0
+     - at least 45 deg
+     - 87.43
+     - 89.64
+     - 88.62
+     - 87.43
+     - 42.43 at fast
+     - transistors, drawn blocks extracted
+   * - bpf_phase_margin_a63
+     - at least 45 deg
+     - 81.77
+     - 84.35
+     - 83.05
+     - 81.02
+     - 36.02 at fast
+     - transistors, drawn blocks extracted
+   * - bpf_phase_margin_b0
+     - at least 45 deg
+     - 85
+     - 87.64
+     - 85.8
+     - 84.21
+     - 39.21 at fast
+     - transistors, drawn blocks extracted
+   * - bpf_phase_margin_b63
+     - at least 45 deg
+     - 79.51
+     - 82.72
+     - 80.48
+     - 77.89
+     - 32.89 at fast
+     - transistors, drawn blocks extracted
+   * - bpf_power
+     - at most 45 mW
+     - not run
+     - not run
+     - not run
+     - not run
+     - not measured
+     - 
+   * - bpf_output_common_mode
+     - 525 to 575 mV
+     - not run
+     - not run
+     - not run
+     - not run
+     - not measured
+     - 
+   * - bpf_noise_figure (stretch)
+     - none, printed for the record
+     - 27.94
+     - 26.64
+     - 28.66
+     - 29.26
+     - no limit
+     - transistors, drawn blocks extracted
 
 .. results end
 
@@ -773,6 +861,28 @@ low at fast. The trimmed offset and the code margin are judged at the slow corne
 corner. Power is judged at typical only, after calibration, at every gain setting, and includes the
 100 uA bias current, which the bench draws from vdd. The noise
 figure and the calibration yield are stretch rows, printed and gating nothing.
+
+Bandpass section (first cut)
+----------------------------
+
+``pindra_bpf`` is a two-pole bandpass at 20 MHz made of two copies of the amplifier core in a
+two-integrator loop (amp A lossy, amp B lossless, R3 crossed back to amp A), with a 6-bit
+capacitor bank in each integrator that the code ``tune0`` to ``tune5`` switches. Until the chip
+tunes itself, the ``bpf_tune`` bench finds the code at each corner. In the run named under
+Results it found codes 30, 9, 4 and 60 at typical, slow, slow_hot and fast, with f0 within 0.45%
+of 20 MHz, Q 1.88 to 2.01 and the gain at f0 -0.28 to +0.29 dB from the pins to amp A's follower
+outputs. Each amplifier keeps at least 77.9 deg of loop margin at both ends of the bank. The
+code margin is 3 at fast and 4 at slow_hot, so the bank only just covers the corners. The model
+predicts the same code at every corner.
+
+The section is not finished, because its common mode is unstable: a small common-mode step
+grows at about 9 MHz until the outputs reach the rails. The figures above are small-signal
+figures about its operating point, and the power, output common-mode and HD3 rows are open.
+
+.. image:: bpf_response.png
+
+Response from the input pins to amp A's follower outputs at the code found at each corner,
+``bpf_tune`` runs of the run named under Results, pindra_amp and pindra_rser extracted.
 
 Plots
 -----
@@ -794,7 +904,7 @@ Spectrum at the load for a 20 MHz tone of 300 mVppd at 1.62 V, ``hd3`` at each c
 .. image:: offset_trim.png
 
 Offset at the load before and after calibration over the mismatch samples of the trimmed-offset
-row, ``cal`` at the slow corner at -40 C and at 85 C, from the run of b2841bc with the drawn
+row, ``cal`` at the slow corner at -40 C and at 85 C, from the run of 073134d with the drawn
 blocks extracted.
 
 .. image:: noise_figure.png

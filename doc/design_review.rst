@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before any circuit existed, by reading and hand calculation from the
 kit's model files. A second reading of the plan found two more cases (S1 and S2), the first
-circuit two more (C1 and C2), and a reading of every bench against its row four more (D1 to
-D4). Each row below holds for the plan or the benches as they were first written and has been
-fixed in the design. The last
-column names the bench or row of ``signoff/pindra.toml`` that now exercises it.
+circuit two more (C1 and C2), a reading of every bench against its row four more (D1 to D4),
+and a reading of the plan beyond the specification five more (F1 to F5). Each row up to D4
+holds for the plan or the benches as they were first written and has been fixed in the design.
+F1 to F5 are fixed in the plan, and each is covered as its part is built. The last column names
+the bench or row of ``signoff/pindra.toml`` that exercises it.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +174,34 @@ column names the bench or row of ``signoff/pindra.toml`` that now exercises it.
        10 mV.
      - the ``hd3`` row; ``tests/test_hd3_level.py`` runs the deck on a stand-in that
        compresses, which must fail
+   * - F1
+     - The self-tune budget did not fit 3%: a 5-bit bank's half step is 1.0 to 1.3% of f0, the
+       comparator's offset is 1% of a 0.6 V reference, and two terms were missing.
+     - high
+     - A 6-bit bank in steps of 0.01 C, and a search run twice with the comparator's inputs
+       swapped or an auto-zeroed comparator.
+     - the bank is built (``pindra_bpf_net``) and ``bpf_f0`` holds the search bench's code;
+       the on-chip self-tune is not built yet
+   * - F2
+     - Waking from power-down would reset the logic, because the detector reads bias-good from
+       vbn, which takes 20 to 40 ns to recover.
+     - high
+     - The logic masks the bias-good leg around both edges of pd.
+     - not built yet (power-down)
+   * - F3
+     - Recalibration on request reran only the offset search, while f0 falls about 5.6% from
+       -40 C to 85 C with the code held.
+     - high
+     - cal_req reruns the offset search and the tuning.
+     - not built yet (``bpf_drift`` in ``signoff/pending``)
+   * - F4
+     - The bandpass's 20 dB noise figure was out of reach: the network's resistors add about
+       19.4 kohm a side referred to the input.
+     - medium
+     - Every source budgeted and the noise figure reported.
+     - the stretch row ``bpf_noise_figure`` from ``bpf_noise``
+   * - F5
+     - The detector draws about 14 uA, more than the 10 uA power-down target.
+     - medium
+     - The detector watches the supply on at most 2 uA in power-down.
+     - not built yet (power-down)

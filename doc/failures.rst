@@ -260,3 +260,21 @@ the 4/1 um LVT pair needed almost all that was left. No row saw it, because the 
 the common mode with less tail current. The tail mirror went to 16/1 um and the pair to 8/1 um,
 which leaves 47 mV of saturation margin and 16.0 uA at slow. The common-mode phase margin moved
 by less than 0.3 deg at every corner (``cmloop``).
+
+Bandpass section: the two-integrator loop is unstable in common mode
+--------------------------------------------------------------------
+
+The first cut of ``pindra_bpf`` meets its differential rows in AC (f0, Q, gain and code after the
+search, each amplifier's loop margin at both ends of the bank), but its transient never settles.
+Started from its operating point at 1.8 V, a 20 uA common-mode kick grows about fivefold a period
+at about 9 MHz, with the two amplifiers in antiphase, and reaches the rails within 300 ns. The
+differential loop goes from amp A through R2 and amp B and back through R3 with its sides
+crossed, which gives the inversion that a resonator needs. The common mode sees no crossing. Each
+pindra_amp has a resistor tail, so a common-mode step at its summing nodes moves its pair current
+and its output common mode, and the common-mode loop through both amplifiers closes with the
+sign of positive feedback. Its loop gain is still 15 to 26 dB where its phase passes -180 deg
+(``bpf_cmloop`` draft runs at the four corners). The driver alone has the same path through one
+amplifier, which is negative feedback there. It is not fixed yet. The power and output
+common-mode rows of the section stand in ``signoff/pending``, and the draft common-mode loop
+benches are not in the project, because ``scripts/loopgain.py`` read 96 deg for this loop: its
+phase anchor lies past the first -180 deg crossing.

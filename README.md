@@ -32,6 +32,8 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 | pindra_ctrl | `rtl/pindra_ctrl.sv` | power-up wait, SAR, gain decode, comparator enable; testbenches in `tb/`, flow settings in `flow/pindra_ctrl/` |
 | model | `model/pindra_model.py` | closed-loop gain, offset before and after trim, calibration yield and thermal noise, with parameters from block runs (`model/model_bench.py`, decks in `model/decks/`) |
 | pindra_rser | `spice/pindra_rser.spice` | the two 50 ohm series resistors; drawn in `layout/pindra_rser.py` |
+| pindra_bpf_net | `spice/pindra_bpf_net.spice` | the bandpass section's R1, RQ, R2, R3, fixed capacitors, 6-bit banks with their switches and common-mode feed |
+| pindra_bpf | `spice/pindra_bpf.spice` | the bandpass section: two pindra_amp with their pindra_cmfb, pindra_bias, pindra_rser and pindra_bpf_net (first cut, see Bandpass section) |
 | pindra_analog | `spice/pindra_analog.spice` | every analog block as `pindra_assembly`, whose loop can be opened by the loop benches, with the follower well junctions and the estimated loads of the wires from the series resistors to the pins |
 | pindra | `spice/pindra.spice` | pindra_analog with the logic in d_cosim, bridges and kit buffers |
 
@@ -106,6 +108,62 @@ Each block's shortest bench was also run once at the crossings of the specificat
 (fast transistors at the low supply, slow and cold at the high supply, passives against
 transistors, 85 C at 1.62 V). `doc/crossings.rst` records every run with its command, corner,
 figures and result.
+
+## Bandpass section (first cut)
+
+`pindra_bpf` is a two-pole bandpass for the IF at 20 MHz built from two copies of the driver's
+amplifier core. Amp A is a lossy integrator (R1 in, RQ and C1 across) and amp B an integrator
+(R2 in, C2 across). R3 returns amp B's output to amp A's summing nodes with the sides crossed,
+which gives the loop its inversion. Each amplifier has its own pindra_cmfb at the 0 dB tail
+setting, and one pindra_bias serves both. Amp A drives the load through pindra_rser, as the
+driver does. C1 and C2 are each 0.7 C fixed plus a 6-bit bank of 0.01 C steps, switched at the
+output end, so the code tunes f0 over the corners. The passive network, with a common-mode feed
+from the input pins that puts every summing node at 0.72 V, is the leaf `pindra_bpf_net`.
+
+```
+ inp,inn --R1--+--[ amp A ]--+-- outA --Rser-- loadp,loadn
+               |             |
+               +--C1 bank----+            outA --R2--+--[ amp B ]--+-- outB
+               +--RQ---------+                       +--C2 bank----+
+               +--R3 from outB, sides crossed
+```
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp, inn | in | differential input, 0.9 V common mode from 50 ohm a side |
+| loadp, loadn | out | to the 100 ohm differential load through the 50 ohm series resistors |
+| ibias | in | 100 uA bias current |
+| tune0 to tune5 | in | bank code, tune5 the MSB; a search bench sets it until the on-chip tuning exists |
+| vdd, vss | supply | 1.8 V nominal |
+
+Until the chip tunes itself, the `bpf_tune` bench searches the code at each corner (a binary
+search on f0 with both neighbours checked, 7 to 9 AC runs) and prints f0, Q and the gain at the
+code it finds. These rows are the project's own, from the clean-clone run of 073134d (pindra_amp and pindra_rser
+extracted, the network and the rest as schematics):
+
+| Row (project's own) | typical | slow | slow_hot | fast | Limit |
+|---|---|---|---|---|---|
+| Code found (model's code) | 30 (30) | 9 (9) | 4 (4) | 60 (60) | at least 1 from either end |
+| f0 at the code found | 20.003 MHz | 20.026 MHz | 20.090 MHz | 20.057 MHz | within 3% of 20 MHz |
+| Q | 2.00 | 2.01 | 1.92 | 1.88 | 1.8 to 2.2 |
+| Gain at f0, pins to follower outputs | +0.27 dB | +0.29 dB | -0.15 dB | -0.28 dB | -0.5 to 0.5 dB |
+| Amp A loop phase margin, code 0 / 63 | 87.4 / 81.8 deg | 89.6 / 84.4 deg | 88.6 / 83.1 deg | 87.4 / 81.0 deg | at least 45 deg |
+| Amp B loop phase margin, code 0 / 63 | 85.0 / 79.5 deg | 87.6 / 82.7 deg | 85.8 / 80.5 deg | 84.2 / 77.9 deg | at least 45 deg |
+| Noise figure at 20 MHz, 100 ohm source (stretch) | 27.9 dB | 26.6 dB | 28.7 dB | 29.3 dB | printed |
+| Supply power, output common mode, HD3 | open | open | open | open | see below |
+
+The section is not finished. Its common mode is unstable: started from its operating point, a
+small common-mode step grows at about 9 MHz and reaches the rails within 300 ns at every corner,
+because the common mode sees no crossing in R3 and each amplifier's resistor tail turns a
+common-mode step at its summing nodes into one at its output (see `doc/failures.rst`). The AC
+figures above are small-signal figures about that operating point, and the power, output
+common-mode and HD3 rows stand open in `signoff/pending`. The noise figure at 20 MHz against
+100 ohm is 26.6 to 29.3 dB over the corners (`bpf_noise`, stretch row), with the common-mode feed
+resistors the largest source. The model gives the section's f0, Q and gain from the network's
+values and the amplifier's physical open loop, and predicts the same code as the search at each
+corner (`model_bpf_code`).
+
+![Bandpass response at the code found](doc/bpf_response.png)
 
 ## Layout
 
@@ -182,9 +240,11 @@ run through the crossings configuration, for example
 `signoff sim crossings/pindra_crossings.toml por_tran --corner slow`.
 
 CI (`.ci/run`) installs what the project uses, builds the logic and the layout from source,
-runs the pytest tests and `make signoff`. On a clean clone of commit b2841bc with an empty
-HOME on this 8-core machine, with the locked limits beside it, `.ci/run` took 13 min 0 s of
-wall time and 78 CPU minutes, inside the 30 minutes aimed at.
+runs the pytest tests and `make signoff`. On a clean clone of commit 073134d with an empty
+HOME on this 8-core machine, with the locked limits beside it, `.ci/run` took 14 min 28 s of
+wall time and 88 CPU minutes, inside the 30 minutes aimed at. Its last line for
+`signoff/pindra.toml` was `SIGNOFF OPEN`: every row of the specification and of the driver is
+met, and the bandpass section's power and output common mode stand in `signoff/pending`.
 
 ## Documents
 
