@@ -64,7 +64,7 @@ def response(run, out):
     axes.set_ylabel("input pins to amp A's follower outputs (dB)")
     axes.legend(fontsize=7, loc="lower center")
     axes.set_title(f"Bandpass section at the code found, {netlist_of(runs.values())},\n"
-                   f"bpf_tune runs of {plots_run_name(run)}", fontsize=10)
+                   f"bpf_tune runs of {plots.run_name(run)}", fontsize=10)
     return plots.save(figure, out)
 
 
@@ -79,14 +79,6 @@ def netlist_of(folders):
         extracted = all(re.search(rf"(?m)^\* {cell}, extracted", text) for cell in ("pindra_amp", "pindra_rser"))
         kinds.add("pindra_amp and pindra_rser extracted" if extracted else "schematic")
     return " and ".join(sorted(kinds))
-
-
-def plots_run_name(run):
-    run = Path(run).resolve()
-    try:
-        return str(run.relative_to(ROOT))
-    except ValueError:
-        return str(run)
 
 
 def main(argv=None):

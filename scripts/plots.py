@@ -83,6 +83,15 @@ def netlist_of(folders):
     return " and ".join(sorted(kinds))
 
 
+def run_name(run):
+    """A run folder as the plots name it: relative to the project where it lies inside it."""
+    run = Path(run).resolve()
+    try:
+        return str(run.relative_to(ROOT))
+    except ValueError:
+        return str(run)
+
+
 def save(figure, out):
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)

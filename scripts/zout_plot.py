@@ -17,14 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RUN = ROOT / "build" / "signoff" / "pindra"
 
 
-def run_name(run):
-    run = Path(run).resolve()
-    try:
-        return str(run.relative_to(ROOT))
-    except ValueError:
-        return str(run)
-
-
 def output_impedance(run, out):
     runs = plots.corner_runs(run, "zout")
     missing = [corner for corner in plots.CORNERS if corner not in runs]
@@ -54,7 +46,7 @@ def output_impedance(run, out):
     bottom.set_xlim(1e6, 1e9)
     top.legend(fontsize=7, loc="upper left")
     top.set_title(f"Differential output impedance at 0 dB, {plots.netlist_of(runs.values())},\n"
-                  f"zout runs of {run_name(run)}", fontsize=10)
+                  f"zout runs of {plots.run_name(run)}", fontsize=10)
     return plots.save(figure, out)
 
 

@@ -45,8 +45,8 @@ def test_command_line(tmp_path, wrdata, run):
 
 
 def test_title_names_the_run_folder(tmp_path):
-    assert zout_plot.run_name(zout_plot.ROOT / "build" / "signoff" / "pindra") == "build/signoff/pindra"
-    assert zout_plot.run_name(tmp_path) == str(tmp_path.resolve())
+    assert plots.run_name(plots.ROOT / "build" / "signoff" / "pindra") == "build/signoff/pindra"
+    assert plots.run_name(tmp_path) == str(tmp_path.resolve())
 
 
 def test_missing_corner(tmp_path, wrdata, run):
