@@ -239,7 +239,7 @@ resistance of 900e-12 ohm m2, which at these areas is about 2e-12 ohm. Its inner
 conductance near 5e11 S in the matrix: an operating point of the kit's p-well diode alone
 reported 61 uA of reverse current at 1.2 V, where the same junction without the resistance
 gives 1.2 pA. Damping (xmu from 0.3 to 0.4) or Gear only moved the stall from one run to
-another; Gear stalled the typical corner and slow sample 6 at 85 C. ``pindra_analog`` now
+another; Gear stalled the typical corner and slow sample 6 at 85 C. ``pindra_wells`` now
 carries the kit's junction values and corner capacitance parameters in two diode cards of its
 own with the series resistance left out, as the kit's own noresistor variant of pw2dn does. The
 capacitance at 20 MHz is the same to ten digits at tt. ``cal`` and ``startup`` are back on

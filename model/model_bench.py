@@ -36,7 +36,7 @@ TRIM = ROOT / "spice" / "pindra_trim.spice"
 
 # log lines that void a run even when ngspice exits with 0
 FAILURE_MARKS = ("timestep too small", "iteration limit", "simulation(s) aborted", "singular matrix",
-                 "measurement failed", "meas failed")
+                 "no convergence", "measurement failed", "meas failed")
 
 class BenchError(Exception):
     pass

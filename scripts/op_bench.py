@@ -4,18 +4,18 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import model_bench  # noqa: E402
+
 ANALOG = ROOT / "spice" / "pindra_analog.spice"
 
 PARAMETERS = ("vds", "vdsat", "gm", "id")
 
-# log lines that void a run even when ngspice exits with 0
-FAILURE_MARKS = ("timestep too small", "iteration limit", "simulation(s) aborted", "singular matrix",
-                 "no convergence", "measurement failed")
 
 # A drawn block's devices are renumbered and may have drain and source swapped, so each device
 # is found by its model, its gate and the pair of nets on its channel.
@@ -195,20 +195,11 @@ def figures(table):
 
 
 def run(deck, directory):
-    path = directory / "op.sp"
-    log = directory / "op.log"
-    path.write_text(deck)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, stdout=out,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"op.sp: ngspice exited with {result.returncode} (see {log})")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or any(mark in lowered for mark in FAILURE_MARKS):
-            raise BenchError(f"op.sp: {line.strip()}")
-    return text
+    """The model bench's deck runner: ngspice in batch, and a log that names a failure voids it."""
+    try:
+        return model_bench.run_deck(directory, "op", deck)
+    except model_bench.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
 def main():
