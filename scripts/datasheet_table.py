@@ -174,12 +174,12 @@ START = ".. results start"
 END = ".. results end"
 
 
-def splice(document, text, where):
-    """The document with the lines between START and END replaced by text."""
+def splice(document, text, where, start=START, end=END):
+    """The document with the lines between the start and end marks replaced by text."""
     lines = document.splitlines(keepends=True)
-    marks = [index for index, line in enumerate(lines) if line.strip() in (START, END)]
-    if len(marks) != 2 or lines[marks[0]].strip() != START:
-        raise TableError(f"{where}: needs one line '{START}' and one line '{END}' after it")
+    marks = [index for index, line in enumerate(lines) if line.strip() in (start, end)]
+    if len(marks) != 2 or lines[marks[0]].strip() != start:
+        raise TableError(f"{where}: needs one line '{start}' and one line '{end}' after it")
     return "".join(lines[:marks[0] + 1]) + "\n" + text + "\n" + "".join(lines[marks[1]:])
 
 

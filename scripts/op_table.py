@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+import datasheet_table
+
 CORNERS = ["typical", "slow", "slow_hot", "fast"]
 BLOCKS = {"amp": "pindra_amp", "cmfb": "pindra_cmfb"}
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -103,11 +105,10 @@ def rst(lines, corners=CORNERS, source=""):
 
 def splice(document, text, where):
     """The document with the lines between START and END replaced by text."""
-    lines = document.splitlines(keepends=True)
-    marks = [index for index, line in enumerate(lines) if line.strip() in (START, END)]
-    if len(marks) != 2 or lines[marks[0]].strip() != START:
-        raise TableError(f"{where}: needs one line '{START}' and one line '{END}' after it")
-    return "".join(lines[:marks[0] + 1]) + "\n" + text + "\n" + "".join(lines[marks[1]:])
+    try:
+        return datasheet_table.splice(document, text, where, START, END)
+    except datasheet_table.TableError as error:
+        raise TableError(str(error)) from None
 
 
 def main(argv=None):

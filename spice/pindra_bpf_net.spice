@@ -48,8 +48,8 @@ xc1n suman outan sky130_fd_pr__cap_mim_m3_1 w=50.74 l=50.74
 * C1 bank, bit k of 2^k units switched at the output end
 * Every unit is its own device: with one MIM a bit, the perimeter term would make code 32
 * smaller than code 31 (hand estimate at typical). The switches have 4.5 um fingers, 2^k of
-* them. The MSB reads 20 ohm at slow_hot with its source at 0.55 V (operating point of the
-* switch alone). A switch of two 3 um fingers falls in an nfet_01v8 bin that ngspice rejects
+* them. The MSB reads 20.6 ohm at slow_hot with its source at 0.55 V (model bench, from a probe of the
+* network alone). A switch of two 3 um fingers falls in an nfet_01v8 bin that ngspice rejects
 * at fast (negative u0).
 xc1p0_0 sumap b1p0 sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
 xs1p0 b1p0 tune0 outap vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58

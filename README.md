@@ -32,6 +32,7 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 | pindra_ctrl | `rtl/pindra_ctrl.sv` | power-up wait, SAR, gain decode, comparator enable; testbenches in `tb/`, flow settings in `flow/pindra_ctrl/` |
 | model | `model/pindra_model.py` | closed-loop gain, offset before and after trim, calibration yield and thermal noise, with parameters from block runs (`model/model_bench.py`, decks in `model/decks/`) |
 | pindra_rser | `spice/pindra_rser.spice` | the two 50 ohm series resistors; drawn in `layout/pindra_rser.py` |
+| pindra_wells | `spice/pindra_wells.spice` | the junctions of one pindra_amp's follower p-wells and deep n-wells, on diode cards without the kit's vanishing series resistance |
 | pindra_bpf_net | `spice/pindra_bpf_net.spice` | the bandpass section's R1, RQ, R2, R3, fixed capacitors, 6-bit banks with their switches and common-mode feed |
 | pindra_bpf | `spice/pindra_bpf.spice` | the bandpass section: two pindra_amp with their pindra_cmfb, pindra_bias, pindra_rser and pindra_bpf_net (first cut, see Bandpass section) |
 | pindra_analog | `spice/pindra_analog.spice` | every analog block as `pindra_assembly`, whose loop can be opened by the loop benches, with the follower well junctions and the estimated loads of the wires from the series resistors to the pins |
