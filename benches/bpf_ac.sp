@@ -38,14 +38,14 @@ cln loadn 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save inp inn loadp loadn xdut.xasm.outap xdut.xasm.outan xdut.xasm.outbp xdut.xasm.outbn xdut.sumap xdut.suman xdut.sumbp xdut.sumbn
+save inp inn loadp loadn xdut.outap xdut.outan xdut.outbp xdut.outbn xdut.sumap xdut.suman xdut.sumbp xdut.sumbn
 
 * summing-node and output common modes
 op
 let vsuma = (v(xdut.sumap) + v(xdut.suman))/2
 let vsumb = (v(xdut.sumbp) + v(xdut.sumbn))/2
-let vouta = (v(xdut.xasm.outap) + v(xdut.xasm.outan))/2
-let voutb = (v(xdut.xasm.outbp) + v(xdut.xasm.outbn))/2
+let vouta = (v(xdut.outap) + v(xdut.outan))/2
+let voutb = (v(xdut.outbp) + v(xdut.outbn))/2
 echo "bpf_suma_cm_v = $&vsuma"
 echo "bpf_sumb_cm_v = $&vsumb"
 echo "bpf_outa_cm_v = $&vouta"
@@ -53,8 +53,8 @@ echo "bpf_outb_cm_v = $&voutb"
 
 ac dec 500 1e6 1e9
 let vin = v(inp) - v(inn)
-let hout_re = real((v(xdut.xasm.outap) - v(xdut.xasm.outan))/vin)
-let hout_im = imag((v(xdut.xasm.outap) - v(xdut.xasm.outan))/vin)
+let hout_re = real((v(xdut.outap) - v(xdut.outan))/vin)
+let hout_im = imag((v(xdut.outap) - v(xdut.outan))/vin)
 let hload_re = real((v(loadp) - v(loadn))/vin)
 let hload_im = imag((v(loadp) - v(loadn))/vin)
 wrdata bpf.dat hout_re hout_im hload_re hload_im

@@ -25,7 +25,8 @@ rt5 h5 tune5 100
 
 * the section opened at both amplifiers' gates
 xdut inp inn loadp loadn ibias tune0 tune1 tune2 tune3 tune4 tune5
-+ netap netan gateap gatean netbp netbn gatebp gatebn vdd 0 pindra_bpf_assembly
++ netap netan gateap gatean netbp netbn gatebp gatebn
++ outap outan outap outan outbp outbn outbp outbn vdd 0 pindra_bpf_assembly
 
 * Both openings carry the same sources, so the circuit is the same whichever loop is
 * measured. The other amplifier's sources stay at zero and leave its gates joined.

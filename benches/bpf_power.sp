@@ -29,7 +29,7 @@ cln loadn 0 1p
 
 .control
 set num_threads=1
-save vdd#branch xdut.xasm.outap xdut.xasm.outan xdut.xasm.outbp xdut.xasm.outbn
+save vdd#branch xdut.outap xdut.outan xdut.outbp xdut.outbn
 
 * The step is capped at 1 ns because without a cap the typical run stopped 80 ns into the
 * ramp with a timestep too small.
@@ -42,8 +42,8 @@ end
 
 * power and common modes over the last 200 ns
 meas tran supply avg i(vdd) from=1.01u to=1.21u
-let vocma = (v(xdut.xasm.outap) + v(xdut.xasm.outan)) / 2
-let vocmb = (v(xdut.xasm.outbp) + v(xdut.xasm.outbn)) / 2
+let vocma = (v(xdut.outap) + v(xdut.outan)) / 2
+let vocmb = (v(xdut.outbp) + v(xdut.outbn)) / 2
 meas tran cma avg vocma from=1.01u to=1.21u
 meas tran cmb avg vocmb from=1.01u to=1.21u
 

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Tune code of the bandpass section at one corner: f0 against 20 MHz over the 6-bit bank."""
+"""Tune code of the bandpass section at one corner: f0 against 20 MHz over the 6-bit bank.
+
+After the search it prints the response at codes 0, 32 and 63, and f0 at the code found with
+the temperature moved to -40 C and 85 C.
+"""
 
 import os
 import re
@@ -17,6 +21,9 @@ TARGET_HZ = 20e6
 BITS = 6
 DECK = HERE / "bpf_ac.sp"
 CODE_LINE = re.compile(r"(?m)^\.param code = \d+\s*$")
+TEMP_LINE = re.compile(r"(?m)^\.temp\s+\S+\s*$")
+SHOWN_CODES = (0, 32, 63)
+DRIFT_TEMPS_C = (-40, 85)
 
 # log lines that void a run even when ngspice exits with 0
 FAILURE_MARKS = ("timestep too small", "iteration limit", "simulation(s) aborted", "singular matrix",
@@ -85,9 +92,9 @@ def environment():
 
 
 def fill(template, header, netlist, code):
-    """The AC bench's deck at one code, with the corner's header and the blocks' netlist."""
+    """A bench's deck at one code, with the corner's header and the blocks' netlist."""
     if len(CODE_LINE.findall(template)) != 1:
-        raise TuneError(f"{DECK.name}: no single '.param code = N' line")
+        raise TuneError("the deck has no single '.param code = N' line")
     title, _, body = template.partition("\n")
     body = CODE_LINE.sub(f".param code = {code}", body)
     body = body.replace("$ROOT", str(ROOT))
@@ -117,27 +124,80 @@ def read_run(directory):
         raise TuneError(str(error)) from None
 
 
-def simulate(env, code):
-    directory = Path(env["SIGNOFF_DIR"]) / f"code{code:02d}"
+def at_temperature(header_text, temp_c):
+    """The corner's header with its one .temp line set to temp_c."""
+    if len(TEMP_LINE.findall(header_text)) != 1:
+        raise TuneError("the header has no single '.temp' line")
+    return TEMP_LINE.sub(f".temp {temp_c:g}", header_text)
+
+
+def run_deck(env, template, code, folder, temp_c=None):
+    """Run a bench's deck at one code in its own folder; the folder, once the run is clean.
+
+    With temp_c the deck includes a copy of the corner's header at that temperature.
+    """
+    directory = Path(env["SIGNOFF_DIR"]) / folder
     directory.mkdir(parents=True, exist_ok=True)
+    header = env["SIGNOFF_HEADER"]
+    if temp_c is not None:
+        header = directory / "header.spice"
+        header.write_text(at_temperature(Path(env["SIGNOFF_HEADER"]).read_text(), temp_c))
     deck = directory / "run.sp"
-    deck.write_text(fill(DECK.read_text(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code))
+    deck.write_text(fill(template, header, env["SIGNOFF_NETLIST"], code))
     with open(directory / "run.log", "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=out,
                                 stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise TuneError(f"code {code}: ngspice exited with {result.returncode} (see {directory / 'run.log'})")
-    return read_run(directory)
+    check_log(directory / "run.log")
+    return directory
+
+
+def simulate(env, code, temp_c=None):
+    folder = f"code{code:02d}" if temp_c is None else f"code{code:02d}_{temp_c:g}c"
+    return read_run(run_deck(env, DECK.read_text(), code, folder, temp_c))
+
+
+def find_code(env):
+    """The search at the corner's own temperature: the code, its figures, the codes measured."""
+    results = {}
+
+    def measure(code):
+        results[code] = simulate(env, code)
+        return results[code]
+
+    code, figures, order = search(measure)
+    return code, figures, order, results
+
+
+def drift_figures(f0_cold_mhz, f0_hot_mhz):
+    """f0 at 85 C against f0 at -40 C, the code held, in percent."""
+    if f0_cold_mhz <= 0 or f0_hot_mhz <= 0:
+        raise TuneError(f"f0 must be positive ({f0_cold_mhz}, {f0_hot_mhz} MHz)")
+    return {"bpf_f0_m40_mhz": f0_cold_mhz, "bpf_f0_85_mhz": f0_hot_mhz,
+            "bpf_drift_pct": (f0_hot_mhz / f0_cold_mhz - 1) * 100}
 
 
 def main():
     env = environment()
-    code, figures, order = search(lambda c: simulate(env, c))
+    code, figures, order, results = find_code(env)
     print(f"bpf_tune searched codes {' '.join(str(c) for c in order)}")
     for name, value in tune_figures(code, figures).items():
         print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"bpf_tuned_f0_mhz = {figures['bpf_f0_mhz']:.5f}")
     print(f"bpf_tuned_load_gain_db = {figures['bpf_load_gain_db']:.5f}")
+
+    # the response across the bank, for the datasheet
+    for shown in SHOWN_CODES:
+        reading = results[shown] if shown in results else simulate(env, shown)
+        print(f"bpf_f0_code{shown}_mhz = {reading['bpf_f0_mhz']:.5f}")
+        print(f"bpf_q_code{shown} = {reading['bpf_q']:.5f}")
+        print(f"bpf_gain_code{shown}_db = {reading['bpf_gain_db']:.5f}")
+
+    # the code held while the temperature moves
+    cold, hot = (simulate(env, code, temp)["bpf_f0_mhz"] for temp in DRIFT_TEMPS_C)
+    for name, value in drift_figures(cold, hot).items():
+        print(f"{name} = {value:.5f}")
     return 0
 
 

@@ -274,7 +274,38 @@ pindra_amp has a resistor tail, so a common-mode step at its summing nodes moves
 and its output common mode, and the common-mode loop through both amplifiers closes with the
 sign of positive feedback. Its loop gain is still 15 to 26 dB where its phase passes -180 deg
 (``bpf_cmloop`` draft runs at the four corners). The driver alone has the same path through one
-amplifier, which is negative feedback there. It is not fixed yet. The power and output
-common-mode rows of the section stand in ``signoff/pending``, and the draft common-mode loop
-benches are not in the project, because ``scripts/loopgain.py`` read 96 deg for this loop: its
-phase anchor lies past the first -180 deg crossing.
+amplifier, which is negative feedback there.
+
+A single amplifier with its error amplifier, its summing nodes driven in common mode from an
+ideal source, has a common-mode gain of 0.3 at 1 MHz, 3.0 at 9 MHz and 10 at 20 MHz (schematic
+error amplifier, extracted core, typical): the error amplifier's loop through the load gates has
+little gain left by 20 MHz, and the 45 ohm tail gives the pair a common-mode transconductance
+of about 8 mS a side. The loop through R2 and R3 is then the differential resonator without its
+sign inversion, which has a real pole in the right half-plane, and only a small common-mode
+gain in each amplifier would keep it stable.
+
+Fix (first attempt): each summing node returns to both outputs of its own amplifier through
+two equal resistors, 1.5 mS a node. The differential currents of the two cancel, so the
+transfer is unchanged and each summing node only gains 667 ohm of differential load to ground;
+the common mode gains a local negative loop in each amplifier that outweighs the path through
+the other. The feed that sets the summing nodes at 0.72 V moved from the input pins to vdd,
+because it now also carries the return pairs' current: from 1.8 V it needs a sixth of the
+conductance and draws nothing through the source, which left the output common mode at 548 mV
+in place of 537 mV. Draft runs at four corners and codes 0, 32 and 63 (schematic network)
+read the common-mode loop gain still 3.4 dB or more below 100 MHz at 1.0 mS and 6.7 dB or more
+at 1.5 mS, with 90 deg or more at the crossover; at 0.5 mS the section still oscillated, at
+0.75 mS the loop crossed unity near 10 MHz with 38 deg at fast. A kick at 1.0 mS died away
+fortyfold every 200 ns. The added load lowered Q at typical from 2.00 to 1.86 and the spread of
+the gain over the corners from 0.57 to 0.89 dB (the same at 1.25 mS), so RQ went from 2.46 to
+2.79 kohm and R1 from 1.90 to 1.92 kohm to centre them (``bpf_tune`` at the four corners). The
+section then settles after the supply ramp (``bpf_power``: 43.96 mW, 547.7 mV at typical) and
+the four common-mode loop benches read 92 to 96 deg at typical.
+
+The first measurement of that loop had also been wrong. ``scripts/loopgain.py`` anchored its
+phase at the lowest frequency where T lay within 45 deg of the positive real axis. In this loop T
+starts near -76 deg at 100 kHz, its phase passes -180 deg near 7 MHz with |T| near 30 dB, and it
+comes round again before crossing unity at 350 MHz; the anchor fell after the turn and the
+unstable loop read 96 deg. The phase is now continuous from the lowest frequency, where every
+stored loop record of the driver and the section read the same margins as before, and the
+unstable loop reads -267 deg. A test with a known answer holds a loop whose phase turns past
+-180 deg below its crossover.

@@ -11,19 +11,22 @@ CROSSINGS_DOC := doc/crossings.rst
 # The machine is shared, so at most two simulations run at once.
 CROSSINGS_JOBS ?= 2
 
-CROSSINGS_BENCHES := ac loop cmloop hd3 comp_tran trim_dc por_tran bias_op
+CROSSINGS_BENCHES := ac loop cmloop hd3 comp_tran trim_dc por_tran bias_op \
+  bpf_tune bpf_hd3 bpf_power bpf_loop_a0 bpf_loop_a63 bpf_loop_b0 bpf_loop_b63 \
+  bpf_cmloop_a0 bpf_cmloop_a63 bpf_cmloop_b0 bpf_cmloop_b63
 CROSSINGS_CORNERS := slow slow_hot tt_hot_low ff_hot_low ff_cold_high ss_cold_high \
   ss_passive_low ss_hot_passive_low ff_passive_high
 
 CROSSINGS_RUNS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(bench).$(corner)))
 CROSSINGS_OUTPUTS := $(CROSSINGS_RUNS:%=$(CROSSINGS_DIR)/%.out)
-CROSSINGS_TRACKED := spice/*.spice layout/pindra_amp.py scripts/merge_fingers.py benches/*.sp tests/blocks/*.sp signoff/pindra.toml \
+CROSSINGS_TRACKED := spice/*.spice layout/*.py mk/layout.mk scripts/merge_fingers.py benches/*.sp benches/*.inc benches/*.py \
+  tests/blocks/*.sp scripts/loopgain.py scripts/tone.py scripts/wrdata.py signoff/pindra.toml \
   signoff/pindra.limits.toml $(CROSSINGS_CONFIG)
 
 .PHONY: crossings crossings-runs crossings-table clean-crossings
 
 # Every run starts afresh, and the table is written whatever the runs gave.
-# The drawn core is simulated extracted, so its netlist is built first.
+# The drawn blocks are simulated extracted, so their netlists are built first.
 crossings:
 	$(MAKE) -f mk/layout.mk extract
 	rm -rf $(CROSSINGS_DIR)

@@ -82,6 +82,18 @@ SHOWN = {
                  ("rst_peak_fast_v", "rst_n peak, 200 ns (V)"), ("rst_peak_nobias_v", "rst_n peak, no bias (V)"),
                  ("idd_ua", "IDD (uA)")],
     "bias_op": [("vbn_v", "vbn (V)"), ("vcmref_mv", "vcmref (mV)"), ("vcm_ratio", "Ratio"), ("idiv_ua", "Divider (uA)")],
+    "bpf_tune": [("bpf_code", "Code"), ("bpf_f0_error_pct", "f0 error (%)"), ("bpf_q", "Q"),
+                 ("bpf_gain_db", "Gain (dB)"), ("bpf_drift_pct", "f0 drift -40 to 85 C (%)")],
+    "bpf_hd3": [("bpf_hd3_code", "Code"), ("bpf_hd3_dbc", "HD3 (dBc)"), ("bpf_hd3_level_mvppd", "Tone (mVppd)")],
+    "bpf_power": [("bpf_power_mw", "Power (mW)"), ("bpf_vocm_mv", "Output CM (mV)")],
+    "bpf_loop_a0": [("pm_deg", "PM (deg)"), ("ugf_mhz", "UGF (MHz)")],
+    "bpf_loop_a63": [("pm_deg", "PM (deg)"), ("ugf_mhz", "UGF (MHz)")],
+    "bpf_loop_b0": [("pm_deg", "PM (deg)"), ("ugf_mhz", "UGF (MHz)")],
+    "bpf_loop_b63": [("pm_deg", "PM (deg)"), ("ugf_mhz", "UGF (MHz)")],
+    "bpf_cmloop_a0": [("pm_deg", "PM (deg)"), ("ugf_mhz", "UGF (MHz)")],
+    "bpf_cmloop_a63": [("pm_deg", "PM (deg)"), ("ugf_mhz", "UGF (MHz)")],
+    "bpf_cmloop_b0": [("pm_deg", "PM (deg)"), ("ugf_mhz", "UGF (MHz)")],
+    "bpf_cmloop_b63": [("pm_deg", "PM (deg)"), ("ugf_mhz", "UGF (MHz)")],
 }
 
 ABOUT = {
@@ -93,6 +105,17 @@ ABOUT = {
     "trim_dc": ("pindra_trim", "code sweep with the gain nodes at 1.1 V"),
     "por_tran": ("pindra_por", "supply ramps of 200 ns and 10 us, and one with no bias current"),
     "bias_op": ("pindra_bias", "operating point from 100 uA and a 0.9 V input common mode"),
+    "bpf_tune": ("pindra_bpf", "tune search; f0, Q and gain at the code found, f0 drift with it held"),
+    "bpf_hd3": ("pindra_bpf", "tune search, then HD3 of a 20 MHz tone, 300 mVppd at the load, always at 1.62 V"),
+    "bpf_power": ("pindra_bpf", "supply power and output common mode after the supply ramp, code 32"),
+    "bpf_loop_a0": ("pindra_bpf", "amp A's differential loop at code 0 (Middlebrook)"),
+    "bpf_loop_a63": ("pindra_bpf", "amp A's differential loop at code 63 (Middlebrook)"),
+    "bpf_loop_b0": ("pindra_bpf", "amp B's differential loop at code 0 (Middlebrook)"),
+    "bpf_loop_b63": ("pindra_bpf", "amp B's differential loop at code 63 (Middlebrook)"),
+    "bpf_cmloop_a0": ("pindra_bpf", "amp A's common-mode loop at code 0 (Middlebrook)"),
+    "bpf_cmloop_a63": ("pindra_bpf", "amp A's common-mode loop at code 63 (Middlebrook)"),
+    "bpf_cmloop_b0": ("pindra_bpf", "amp B's common-mode loop at code 0 (Middlebrook)"),
+    "bpf_cmloop_b63": ("pindra_bpf", "amp B's common-mode loop at code 63 (Middlebrook)"),
 }
 
 
@@ -218,8 +241,8 @@ def check_exit(run):
     raise InputError(f"{run.bench} at {run.corner}: exit status {run.exit} disagrees with the printed output")
 
 
-def load_config(path, seen=()):
-    """Corners of a configuration and of the files it includes, in order."""
+def load_tables(path, key, seen=()):
+    """The tables under key of a configuration and of the files it includes, in order."""
     path = Path(path)
     if path.resolve() in seen:
         return []
@@ -228,10 +251,20 @@ def load_config(path, seen=()):
     except (OSError, ValueError) as error:
         raise InputError(f"{path}: {error}") from None
     included = config.get("include", [])
-    corners = []
+    tables = []
     for other in [included] if isinstance(included, str) else included:
-        corners += load_config(other, (*seen, path.resolve()))
-    return corners + config.get("corner", [])
+        tables += load_tables(other, key, (*seen, path.resolve()))
+    return tables + config.get(key, [])
+
+
+def load_config(path):
+    """Corners of a configuration and of the files it includes, in order."""
+    return load_tables(path, "corner")
+
+
+def drawn_cells(path):
+    """Names of the cells that the configuration simulates from their layouts."""
+    return [cell["name"] for cell in load_tables(path, "cell") if "layout" in cell]
 
 
 def read_circuit(path):
@@ -313,7 +346,7 @@ def detail(run):
     return escape("; ".join([run.fault] * bool(run.fault) + run.misses))
 
 
-def document(runs, corners, start, end, config):
+def document(runs, corners, start, end, config, drawn=("pindra_amp",)):
     commit, files = start
     circuit = [name for name in files if name.startswith("spice/")]
     changed = [name for name in circuit if files[name][1] != "committed"]
@@ -335,8 +368,11 @@ def document(runs, corners, start, end, config):
         f"configuration ``{config}``. It includes the project's own configuration and adds the crossing corners",
         "and the block benches.")
     text += paragraph(
-        "The runs simulated ngspice through ``signoff sim``, with the drawn core ``pindra_amp`` extracted from its",
-        "layout (capacitance only) and every other block as its schematic. The circuit files are those of commit",
+        "The runs simulated ngspice through ``signoff sim``,",
+        ("with the drawn blocks " + ", ".join(f"``{name}``" for name in drawn)
+         + " extracted from their layouts (capacitance only) and every other block as its schematic."
+         if drawn else "with every block as its schematic."),
+        "The circuit files are those of commit",
         f"``{commit[:12]}``"
         + (" with uncommitted changes to " + ", ".join(f"``{name}``" for name in changed) + "." if changed else ", unchanged.")
         + " The table gives the git blob of every file that was read.")
@@ -362,7 +398,9 @@ def document(runs, corners, start, end, config):
     text += paragraph(
         "The system benches are judged against the specification's rows, as signoff prints them. The block",
         "benches have no rows and are held to the blocks' own expectations in the second table. The HD3 row is",
-        "stated at 1.62 V, so hd3 runs at 1.62 V at every corner. The trip window of the detector applies to the",
+        "stated at 1.62 V, so hd3 and bpf_hd3 run at 1.62 V at every corner. The bandpass section's bpf_tune and",
+        "bpf_hd3 find their own tune code at each corner, and the power row holds at the typical corner only, so",
+        "bpf_power's figures at the crossings are printed and not judged. The trip window of the detector applies to the",
         "10 us ramp, because on the 200 ns ramp the divider lags the supply. The comparator's offset bench",
         "(comp_offset) needs mismatch samples and takes about 3 minutes a corner, so it was not run at the",
         "crossings. The calibration and start-up benches (cal and startup) take 3 to 4 minutes a run and were",
@@ -439,11 +477,12 @@ def main(argv=None):
             judge(run, supply(run, known[run.corner]))
         start = read_circuit(Path(args.runs) / "circuit.start")
         end = read_circuit(Path(args.runs) / "circuit.end")
+        drawn = drawn_cells(args.config)
     except InputError as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         return 2
 
-    Path(args.doc).write_text(document(runs, corners, start, end, args.config))
+    Path(args.doc).write_text(document(runs, corners, start, end, args.config, drawn))
     text = summary(runs)
     Path(args.summary).write_text(text)
     print(text, end="")

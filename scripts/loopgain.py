@@ -14,10 +14,6 @@ FIGURES = ["pm_deg", "ugf_mhz", "t20_db", "t60_db"]
 SPOT_FREQUENCIES = {"t20_db": 20e6, "t60_db": 60e6}
 COLUMNS = ["tv_re", "tv_im", "ti_re", "ti_im"]
 
-# Phase is anchored where T is within 45 degrees of the positive real axis.
-ANCHOR_DEG = 45.0
-
-
 def read_sweep(path):
     """Frequency and the loop columns of an ngspice wrdata file."""
     return wrdata.read_sweep(path, COLUMNS)
@@ -28,18 +24,14 @@ def loop_gain(tv, ti):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
-def unwrapped_phase_deg(gain, stop):
-    """Continuous phase, on the branch where T sits near the positive real axis.
+def unwrapped_phase_deg(gain):
+    """Continuous phase from the lowest frequency, where it is taken in (-180, 180] deg.
 
-    The anchor is the lowest frequency (before index stop) within ANCHOR_DEG
-    of the positive real axis, or the lowest frequency when there is none.
+    Every turn that T makes between the lowest frequency and a crossover stays in the phase
+    there, so a loop whose phase passes -180 deg with |T| above 1 and comes round again
+    reads its margin 360 deg lower, as its Nyquist plot encircles -1.
     """
-    principal = np.angle(gain)
-    phase = np.unwrap(principal)
-    near_real = np.flatnonzero(np.abs(np.degrees(principal[:stop + 1])) <= ANCHOR_DEG)
-    anchor = near_real[0] if len(near_real) else 0
-    turns = round((principal[anchor] - phase[anchor]) / (2 * math.pi))
-    return np.degrees(phase + 2 * math.pi * turns)
+    return np.degrees(np.unwrap(np.angle(gain)))
 
 
 def crossover(frequency, gain):
@@ -66,7 +58,7 @@ def loop_figures(frequency, tv, ti, wanted=FIGURES):
         index = crossover(frequency, gain)
         fraction = (0 - magnitude_db[index]) / (magnitude_db[index + 1] - magnitude_db[index])
         log_crossing = log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])
-        phase = unwrapped_phase_deg(gain, index + 1)
+        phase = unwrapped_phase_deg(gain)
         crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
         if "pm_deg" in wanted:
             figures["pm_deg"] = 180 + crossing_phase

@@ -153,10 +153,9 @@ def loop_curves(path):
         ti = columns["ti_re"] + 1j * columns["ti_im"]
         figures = loopgain.loop_figures(frequency, tv, ti, ["pm_deg", "ugf_mhz"])
         gain = loopgain.loop_gain(tv, ti)
-        crossing = loopgain.crossover(frequency, gain)
     except loopgain.LoopError as error:
         raise PlotError(str(error)) from None
-    phase = loopgain.unwrapped_phase_deg(gain, crossing + 1)
+    phase = loopgain.unwrapped_phase_deg(gain)
     return frequency, 20 * np.log10(np.abs(gain)), phase, figures
 
 

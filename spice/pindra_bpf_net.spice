@@ -1,6 +1,6 @@
-* pindra_bpf_net: resistors, capacitor banks and common-mode feed of the bandpass section
+* pindra_bpf_net: resistors, capacitor banks, common-mode return and feed of the bandpass section
 .subckt pindra_bpf_net inp inn sumap suman outap outan sumbp sumbn outbp outbn
-+ tune0 tune1 tune2 tune3 tune4 tune5 vss
++ tune0 tune1 tune2 tune3 tune4 tune5 vdd vss
 
 * impedance level R = 1 kohm, C = 7.40 pF at code 30
 * Halving every impedance would lower the noise figure by about 2 dB (hand estimate), but it
@@ -13,12 +13,12 @@
 * and -0.55 dB at fast (code 60).
 
 * input resistors R1
-xr1p inp sumap vss sky130_fd_pr__res_high_po w=10.5 l=60.14
-xr1n inn suman vss sky130_fd_pr__res_high_po w=10.5 l=60.14
+xr1p inp sumap vss sky130_fd_pr__res_high_po w=10.5 l=60.75
+xr1n inn suman vss sky130_fd_pr__res_high_po w=10.5 l=60.75
 
 * damping RQ across amp A
-xrqp outap sumap vss sky130_fd_pr__res_high_po w=10.5 l=78.30
-xrqn outan suman vss sky130_fd_pr__res_high_po w=10.5 l=78.30
+xrqp outap sumap vss sky130_fd_pr__res_high_po w=10.5 l=88.83
+xrqn outan suman vss sky130_fd_pr__res_high_po w=10.5 l=88.83
 
 * R2 from amp A's output into amp B
 xr2p outap sumbp vss sky130_fd_pr__res_high_po w=10.5 l=31.06
@@ -28,18 +28,35 @@ xr2n outan sumbn vss sky130_fd_pr__res_high_po w=10.5 l=31.06
 xr3p outbn sumap vss sky130_fd_pr__res_high_po w=10.5 l=31.06
 xr3n outbp suman vss sky130_fd_pr__res_high_po w=10.5 l=31.06
 
-* common-mode feed from the input pins
-* Two resistors a summing node, one from each pin, so no differential current enters. They
-* put all four summing nodes at 0.720 V at typical (operating point of the AC bench). They
-* are the largest noise source and add to the noise gain of both amplifiers.
-xfap1 inp sumap vss sky130_fd_pr__res_high_po w=10.5 l=56.21
-xfap2 inn sumap vss sky130_fd_pr__res_high_po w=10.5 l=56.21
-xfan1 inp suman vss sky130_fd_pr__res_high_po w=10.5 l=56.21
-xfan2 inn suman vss sky130_fd_pr__res_high_po w=10.5 l=56.21
-xfbp1 inp sumbp vss sky130_fd_pr__res_high_po w=10.5 l=54.33
-xfbp2 inn sumbp vss sky130_fd_pr__res_high_po w=10.5 l=54.33
-xfbn1 inp sumbn vss sky130_fd_pr__res_high_po w=10.5 l=54.33
-xfbn2 inn sumbn vss sky130_fd_pr__res_high_po w=10.5 l=54.33
+* common-mode return pairs, 1.5 mS a summing node
+* Both amplifiers invert their common mode (resistor tails), so the path through R2 and R3
+* closes a positive common-mode loop, which oscillated at about 9 MHz with a feed from the
+* input pins alone. Each summing node returns to both outputs of its own amplifier through
+* two equal resistors: the differential currents cancel, the common mode gets a local
+* negative loop. At 1.0 mS the common-mode loop gain still fell to 3.4 dB near 8 MHz at fast
+* (code 0); at 1.5 mS it stays 6.7 dB or more below 100 MHz at four corners and both ends of
+* the bank, with 90 deg or more at its crossover (common-mode loop draft runs, schematic
+* network). Each summing node sees the pair as 667 ohm of differential load to ground, which
+* only adds noise gain.
+xcap1 sumap outap vss sky130_fd_pr__res_high_po w=10.5 l=41.84
+xcap2 sumap outan vss sky130_fd_pr__res_high_po w=10.5 l=41.84
+xcan1 suman outap vss sky130_fd_pr__res_high_po w=10.5 l=41.84
+xcan2 suman outan vss sky130_fd_pr__res_high_po w=10.5 l=41.84
+xcbp1 sumbp outbp vss sky130_fd_pr__res_high_po w=10.5 l=41.84
+xcbp2 sumbp outbn vss sky130_fd_pr__res_high_po w=10.5 l=41.84
+xcbn1 sumbn outbp vss sky130_fd_pr__res_high_po w=10.5 l=41.84
+xcbn2 sumbn outbn vss sky130_fd_pr__res_high_po w=10.5 l=41.84
+
+* common-mode feed from vdd
+* One resistor a summing node lifts it from the 0.55 V outputs to 0.72 V, the driver's 0 dB
+* level, for which the tails were sized. From 1.8 V it needs a sixth of the conductance that
+* the 0.9 V input pins would, and draws no current through the source. The level moves by
+* about 13% of vdd's moves (hand estimate). Amp A's nodes also get current from the inputs
+* through R1.
+xfap sumap vdd vss sky130_fd_pr__res_high_po w=10.5 l=86.22
+xfan suman vdd vss sky130_fd_pr__res_high_po w=10.5 l=86.22
+xfbp sumbp vdd vss sky130_fd_pr__res_high_po w=10.5 l=80.91
+xfbn sumbn vdd vss sky130_fd_pr__res_high_po w=10.5 l=80.91
 
 * C1 fixed part, 0.7 C
 xc1p sumap outap sky130_fd_pr__cap_mim_m3_1 w=50.74 l=50.74

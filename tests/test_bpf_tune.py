@@ -184,3 +184,27 @@ def test_command_without_signoff_fails():
     result = subprocess.run([sys.executable, str(BENCHES / "bpf_tune.py")], capture_output=True, text=True, env=env)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# temperature held in a copy of the header, and the drift figure
+
+def test_header_at_temperature():
+    header = "* run at tt\n.param vdd=1.8\n.temp 27\n.include cells.spice\n"
+    cold = bpf_tune.at_temperature(header, -40)
+    assert ".temp -40" in cold.splitlines()
+    assert ".temp 27" not in cold
+    assert cold.replace(".temp -40", ".temp 27") == header
+    with pytest.raises(bpf_tune.TuneError):
+        bpf_tune.at_temperature("* no temperature\n.param vdd=1.8\n", 85)
+    with pytest.raises(bpf_tune.TuneError):
+        bpf_tune.at_temperature(".temp 27\n.temp 85\n", 85)
+
+
+def test_drift_known_answer_and_order():
+    figures = bpf_tune.drift_figures(20.6, 19.4)
+    assert figures["bpf_drift_pct"] == pytest.approx(100 * (19.4 / 20.6 - 1))
+    assert figures["bpf_drift_pct"] == pytest.approx(-5.825, abs=1e-3)
+    assert figures["bpf_f0_m40_mhz"] == 20.6 and figures["bpf_f0_85_mhz"] == 19.4
+    assert bpf_tune.drift_figures(19.4, 20.6)["bpf_drift_pct"] == pytest.approx(6.186, abs=1e-3)
+    with pytest.raises(bpf_tune.TuneError):
+        bpf_tune.drift_figures(0.0, 19.4)

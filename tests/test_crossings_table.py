@@ -226,3 +226,33 @@ def test_missing_output_fails(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     lay_out(tmp_path, {("por_tran", "slow"): (por(1.5), 0)})
     assert crossings_table.main(arguments(tmp_path, corners="slow hot")) == 2
+
+
+def test_drawn_cells_named_from_the_included_configuration(tmp_path):
+    (tmp_path / "base.toml").write_text(
+        '[[cell]]\nname = "pindra_amp"\nlayout = "build/gds/pindra_amp.gds"\n\n'
+        '[[cell]]\nname = "pindra_bias"\n\n'
+        '[[cell]]\nname = "pindra_trim"\nlayout = "build/gds/pindra_trim.gds"\n')
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "base.toml"}"\n' + CORNERS)
+    assert crossings_table.drawn_cells(tmp_path / "config.toml") == ["pindra_amp", "pindra_trim"]
+    lay_out(tmp_path, {("por_tran", "slow"): (por(1.5), 0)})
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "base.toml"}"\n' + CORNERS)
+    assert crossings_table.main(arguments(tmp_path)) == 0
+    text = " ".join((tmp_path / "crossings.rst").read_text().split())
+    assert "with the drawn blocks ``pindra_amp``, ``pindra_trim`` extracted" in text
+    assert "pindra_bias``" not in text
+
+
+def test_no_drawn_cells_says_schematic(tmp_path):
+    lay_out(tmp_path, {("por_tran", "slow"): (por(1.5), 0)})
+    assert crossings_table.main(arguments(tmp_path)) == 0
+    text = " ".join((tmp_path / "crossings.rst").read_text().split())
+    assert "with every block as its schematic" in text
+    assert "drawn blocks" not in text
+
+
+def test_bandpass_benches_have_columns_and_descriptions():
+    for bench in ("bpf_tune", "bpf_hd3", "bpf_power", "bpf_loop_a0", "bpf_loop_b63", "bpf_cmloop_a0", "bpf_cmloop_b63"):
+        assert bench in crossings_table.SHOWN and bench in crossings_table.ABOUT
+    line = "bpf_tune fast: bpf_code=60, bpf_code_margin=3, bpf_f0_error_pct=0.24, bpf_q=1.87, bpf_drift_pct=-5.9"
+    assert crossings_table.parse_figures(line.split(": ", 1)[1])["bpf_code"] == [60.0]

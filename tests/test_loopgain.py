@@ -91,6 +91,28 @@ def test_phase_anchored_above_an_ac_coupling_zero():
     assert values["pm_deg"] == pytest.approx(expected, abs=0.2)
 
 
+def turning_loop(frequency, gain, pole, zero):
+    """A pole below the sweep, then two all-pass sections that turn the phase by 360 deg at zero."""
+    s = 2j * math.pi * frequency
+    allpass = (1 - s / (2 * math.pi * zero)) / (1 + s / (2 * math.pi * zero))
+    return gain / (1 + s / (2 * math.pi * pole)) * allpass ** 2
+
+
+@pytest.mark.parametrize("zero", [9e6, 2e9])
+def test_phase_turning_past_180_degrees_below_the_crossover(zero):
+    # As the bandpass section's common-mode loop before its return pairs: T starts near -76 deg
+    # at the lowest frequency, passes -180 deg with |T| far above 1 and comes round again. A
+    # phase anchored where T next lies near the positive real axis read +90 deg for it.
+    frequency = frequencies(start=1e5)
+    gain, pole = 1e4, 20e3
+    values = loopgain.loop_figures(frequency, *injections(turning_loop(frequency, gain, pole, zero), 1.0))
+    crossing = pole * math.sqrt(gain ** 2 - 1)
+    expected = 180 - math.degrees(math.atan(crossing / pole) + 4 * math.atan(crossing / zero))
+    assert values["ugf_mhz"] == pytest.approx(crossing / 1e6, rel=0.005)
+    assert values["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert (expected < -200) == (zero < crossing)
+
+
 def two_crossings(frequency, first_phase, second_phase):
     """|T| falls through 1 at 10 MHz, comes back over 1, and falls again at 100 MHz."""
     knots_hz = [1e3, 1e7, 2e7, 4e7, 1e8, 1e10]

@@ -22,7 +22,7 @@ vt3 tune3 0 0
 vt4 tune4 0 0
 vt5 tune5 0 0
 
-xnet inp inn sumap suman outap outan sumbp sumbn outbp outbn tune0 tune1 tune2 tune3 tune4 tune5 0
+xnet inp inn sumap suman outap outan sumbp sumbn outbp outbn tune0 tune1 tune2 tune3 tune4 tune5 vdd 0
 + pindra_bpf_net
 
 .csparam supply={vdd}
