@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by reading and hand calculation from the
 kit's model files. A second reading of the plan found two more cases (S1 and S2), the first
 circuit two more (C1 and C2), a reading of every bench against its row four more (D1 to D4),
-and a reading of the plan beyond the specification five more (F1 to F5). Each row up to D4
-holds for the plan or the benches as they were first written and has been fixed in the design.
-F1 to F5 are fixed in the plan, and each is covered as its part is built. The last column names
+a reading of the plan beyond the specification five more (F1 to F5), and the bandpass
+section's first circuit one more (B1). Each row up to D4 holds for the plan or the benches as
+they were first written and has been fixed in the design. F1 to F5 are fixed in the plan, and
+each is covered as its part is built. B1 was fixed in the section's network. The last column names
 the bench or row of ``signoff/pindra.toml`` that exercises it.
 
 .. list-table::
@@ -193,7 +194,8 @@ the bench or row of ``signoff/pindra.toml`` that exercises it.
        -40 C to 85 C with the code held.
      - high
      - cal_req reruns the offset search and the tuning.
-     - not built yet (``bpf_drift`` in ``signoff/pending``)
+     - the drift with the code held is printed by ``bpf_tune`` (``bpf_drift_pct``) at every
+       corner; cal_req is not built yet
    * - F4
      - The bandpass's 20 dB noise figure was out of reach: the network's resistors add about
        19.4 kohm a side referred to the input.
@@ -205,3 +207,13 @@ the bench or row of ``signoff/pindra.toml`` that exercises it.
      - medium
      - The detector watches the supply on at most 2 uA in power-down.
      - not built yet (power-down)
+   * - B1
+     - The bandpass section's common mode oscillated near 9 MHz. Both amplifiers invert their
+       common mode through their resistor tails, so the path through R2 and R3 is a positive
+       loop, and each amplifier's own error amplifier has little gain left at 20 MHz.
+     - high
+     - Each summing node returns to both outputs of its own amplifier through two equal
+       resistors (1.5 mS a node), which cancel for the differential signal, and the summing
+       nodes' feed comes from vdd.
+     - ``bpf_cm_phase_margin_a0`` to ``_b63`` (common-mode Middlebrook at the follower
+       outputs), and ``bpf_power``, whose common modes must settle

@@ -197,8 +197,8 @@ def parse_output(text, bench, corner):
 
     if heads > 1:
         raise InputError(f"{heads} lines for {bench} at {corner}, where one was expected")
-    if heads and not closing.startswith("Not a sign-off. Schematic of "):
-        raise InputError(f"{bench} at {corner} does not say that it ran the schematic")
+    if heads and not closing.startswith(("Not a sign-off. Schematic of ", "Not a sign-off. Configured netlists")):
+        raise InputError(f"{bench} at {corner} does not say which netlists it ran")
     if heads == 0 and not run.fault:
         raise InputError(f"no line for {bench} at {corner}")
     return run
@@ -212,10 +212,16 @@ def parse_time(text):
     return int(match[1]), float(match[2]) + float(match[3]), float(match[4])
 
 
-def judge(run, vdd):
-    """Misses of rows (as signoff judged them) and of the block's own expectations."""
+def judge(run, vdd, row_corners=None):
+    """Misses of rows (as signoff judged them) and of the block's own expectations.
+
+    A row that the configuration holds at some corners only (row_corners, name to corners)
+    is not a miss at any other corner, where signoff still prints it.
+    """
+    row_corners = row_corners or {}
     run.misses = [f"row {name} {status}: {detail}" for name, status, detail in run.rows
-                  if status == "missed" or status == "not measured" and not run.fault]
+                  if (status == "missed" or status == "not measured" and not run.fault)
+                  and run.corner in row_corners.get(name, [run.corner])]
     if run.fault:
         return
     for expectation in EXPECTATIONS.get(run.bench, []):
@@ -260,6 +266,11 @@ def load_tables(path, key, seen=()):
 def load_config(path):
     """Corners of a configuration and of the files it includes, in order."""
     return load_tables(path, "corner")
+
+
+def limited_rows(path):
+    """Rows of the configuration that name their corners, with those corners."""
+    return {row["name"]: list(row["corners"]) for row in load_tables(path, "spec") if "corners" in row}
 
 
 def drawn_cells(path):
@@ -399,8 +410,9 @@ def document(runs, corners, start, end, config, drawn=("pindra_amp",)):
         "The system benches are judged against the specification's rows, as signoff prints them. The block",
         "benches have no rows and are held to the blocks' own expectations in the second table. The HD3 row is",
         "stated at 1.62 V, so hd3 and bpf_hd3 run at 1.62 V at every corner. The bandpass section's bpf_tune and",
-        "bpf_hd3 find their own tune code at each corner, and the power row holds at the typical corner only, so",
-        "bpf_power's figures at the crossings are printed and not judged. The trip window of the detector applies to the",
+        "bpf_hd3 find their own tune code at each corner. A row that names its corners, such as the power rows",
+        "at the typical corner, is printed at the crossings and not judged there. The trip window of the detector",
+        "applies to the",
         "10 us ramp, because on the 200 ns ramp the divider lags the supply. The comparator's offset bench",
         "(comp_offset) needs mismatch samples and takes about 3 minutes a corner, so it was not run at the",
         "crossings. The calibration and start-up benches (cal and startup) take 3 to 4 minutes a run and were",
@@ -473,8 +485,9 @@ def main(argv=None):
         if unknown := [name for name in names if name not in known]:
             raise InputError(f"no corner {', '.join(unknown)} in {args.config}")
         runs = read_runs(args.runs, args.benches.split(), names)
+        row_corners = limited_rows(args.config)
         for run in runs:
-            judge(run, supply(run, known[run.corner]))
+            judge(run, supply(run, known[run.corner]), row_corners)
         start = read_circuit(Path(args.runs) / "circuit.start")
         end = read_circuit(Path(args.runs) / "circuit.end")
         drawn = drawn_cells(args.config)

@@ -149,11 +149,19 @@ def test_dac_step_of_either_sign():
     "Traceback (most recent call last):\n",
     "ac slow hot: bw_mhz=1\n",
     "ac slow: bw_mhz=495.31\n",
-    "ac slow: bw_mhz=495.31\nNot a sign-off. Configured netlists; runs in build\n",
+    "ac slow: bw_mhz=495.31\nNot a sign-off. Nothing said; runs in build\n",
 ])
 def test_garbled_output_fails(text):
     with pytest.raises(InputError):
         crossings_table.parse_output(text, "ac", "slow")
+
+
+def test_all_blocks_extracted_is_read():
+    # a bench whose every block is drawn and extracted names no schematic
+    text = ("comp_tran slow: tdec_ns=6.07, q_high_v=1.62, q_low_v=0.0015\n"
+            "Not a sign-off. Configured netlists; runs in build/crossings/runs/comp_tran.slow/spec\n")
+    run = crossings_table.parse_output(text, "comp_tran", "slow")
+    assert run.figures["tdec_ns"] == [6.07]
 
 
 def test_exit_status_must_agree():
@@ -256,3 +264,22 @@ def test_bandpass_benches_have_columns_and_descriptions():
         assert bench in crossings_table.SHOWN and bench in crossings_table.ABOUT
     line = "bpf_tune fast: bpf_code=60, bpf_code_margin=3, bpf_f0_error_pct=0.24, bpf_q=1.87, bpf_drift_pct=-5.9"
     assert crossings_table.parse_figures(line.split(": ", 1)[1])["bpf_code"] == [60.0]
+
+
+def test_row_held_at_other_corners_is_not_a_miss(tmp_path):
+    text = ("bpf_power ff_cold_high: bpf_power_mw=50.33, bpf_vocm_mv=547.25\n"
+            "row bpf_power, missed on the schematic: 50.3278 mW (at most 45) at ff_cold_high\n"
+            "row bpf_output_common_mode, met on the schematic: 547.25 mV (at least 525, at most 575) at ff_cold_high\n"
+            "Not a sign-off. Schematic of pindra_bias; runs in build\n")
+    run = judged(text, "bpf_power", "ff_cold_high", 1.98)
+    assert run.result == "missed"
+    run = crossings_table.parse_output(text, "bpf_power", "ff_cold_high")
+    run.exit = 1
+    crossings_table.check_exit(run)
+    crossings_table.judge(run, 1.98, {"bpf_power": ["typical"]})
+    assert run.result == "met"
+    crossings_table.judge(run, 1.98, {"bpf_power": ["typical", "ff_cold_high"]})
+    assert run.result == "missed"
+    (tmp_path / "c.toml").write_text('[[spec]]\nname = "bpf_power"\ncorners = ["typical"]\n\n'
+                                     '[[spec]]\nname = "bpf_q"\n')
+    assert crossings_table.limited_rows(tmp_path / "c.toml") == {"bpf_power": ["typical"]}
