@@ -6,6 +6,8 @@ Pindra open-loop differential gain of pindra_amp at 20 MHz, 0 dB, voltage inject
 .include $ROOT/spice/pindra_comp.spice
 .include $ROOT/spice/pindra_por.spice
 .include $ROOT/spice/pindra_rser.spice
+.include $ROOT/spice/pindra_pd.spice
+.include $ROOT/spice/pindra_tune.spice
 .include $ROOT/spice/pindra_analog.spice
 
 vdd vdd 0 {vdd}
@@ -33,8 +35,14 @@ rs2 0 sel2 100
 rs3 0 sel3 100
 
 * the assembly, opened between the feedback network and the pair's gates
-xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n
+xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n pd bias_mask
++ toff toff toff toff toff toff toff toff toff toff tcmp
 + sumfp sumfn sumap suman outp outn outp outn vdd 0 pindra_assembly
+
+* powered up, the detector's bias leg watched, the tuning replica idle
+rpd 0 pd 100
+rmask 0 bias_mask 100
+rtoff 0 toff 100
 
 * injection in antiphase, in series at the pair's gates
 vinjp jp sumap dc 0 ac 1

@@ -20,14 +20,13 @@ import bpf_response  # noqa: E402
 TARGET_HZ = 20e6
 BITS = 6
 DECK = HERE / "bpf_ac.sp"
-CODE_LINE = re.compile(r"(?m)^\.param code = \d+\s*$")
 TEMP_LINE = re.compile(r"(?m)^\.temp\s+\S+\s*$")
 SHOWN_CODES = (0, 32, 63)
 DRIFT_TEMPS_C = (-40, 85)
 
 # log lines that void a run even when ngspice exits with 0
 FAILURE_MARKS = ("timestep too small", "iteration limit", "simulation(s) aborted", "singular matrix",
-                 "no such vector", "rhs", "invalid")
+                 "no such vector", "rhs", "invalid", "cannot open", "failed to load")
 
 
 class TuneError(Exception):
@@ -91,14 +90,32 @@ def environment():
     return settings
 
 
-def fill(template, header, netlist, code):
-    """A bench's deck at one code, with the corner's header and the blocks' netlist."""
-    if len(CODE_LINE.findall(template)) != 1:
-        raise TuneError("the deck has no single '.param code = N' line")
+def logic_model():
+    """The logic's d_cosim model line of spice/pindra.spice, with the project root in place of $ROOT.
+
+    ngspice keeps $ROOT as written inside an included file, so a deck run here defines the model
+    first, and ngspice keeps the first definition.
+    """
+    lines = re.findall(r"(?m)^\.model pindra_ctrl_logic d_cosim .*$", (ROOT / "spice" / "pindra.spice").read_text())
+    if len(lines) != 1:
+        raise TuneError("spice/pindra.spice has no single model line for pindra_ctrl_logic")
+    return lines[0].replace("$ROOT", str(ROOT))
+
+
+def fill(template, header, netlist, code, name="code"):
+    """A bench's deck with its parameter name set to code, the corner's header and the blocks' netlist.
+
+    With name None the deck takes no code. A deck of the whole chip gets the logic's model first.
+    """
     title, _, body = template.partition("\n")
-    body = CODE_LINE.sub(f".param code = {code}", body)
+    if name is not None:
+        line = re.compile(rf"(?m)^\.param {name} = \d+\s*$")
+        if len(line.findall(template)) != 1:
+            raise TuneError(f"the deck has no single '.param {name} = N' line")
+        body = line.sub(f".param {name} = {code}", body)
+    prelude = f"{logic_model()}\n" if "$ROOT/spice/pindra.spice" in body else ""
     body = body.replace("$ROOT", str(ROOT))
-    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    return f"{title}\n.include {header}\n.include {netlist}\n{prelude}{body}"
 
 
 def check_log(path):
@@ -131,10 +148,11 @@ def at_temperature(header_text, temp_c):
     return TEMP_LINE.sub(f".temp {temp_c:g}", header_text)
 
 
-def run_deck(env, template, code, folder, temp_c=None):
+def run_deck(env, template, code, folder, temp_c=None, name="code"):
     """Run a bench's deck at one code in its own folder; the folder, once the run is clean.
 
-    With temp_c the deck includes a copy of the corner's header at that temperature.
+    With temp_c the deck includes a copy of the corner's header at that temperature. name is
+    the deck's parameter that takes the code.
     """
     directory = Path(env["SIGNOFF_DIR"]) / folder
     directory.mkdir(parents=True, exist_ok=True)
@@ -143,7 +161,7 @@ def run_deck(env, template, code, folder, temp_c=None):
         header = directory / "header.spice"
         header.write_text(at_temperature(Path(env["SIGNOFF_HEADER"]).read_text(), temp_c))
     deck = directory / "run.sp"
-    deck.write_text(fill(template, header, env["SIGNOFF_NETLIST"], code))
+    deck.write_text(fill(template, header, env["SIGNOFF_NETLIST"], code, name))
     with open(directory / "run.log", "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=out,
                                 stderr=subprocess.STDOUT)

@@ -11,19 +11,24 @@ vclk ck 0 pulse(0 {vdd} 10n 200p 200p 9.8n 20n)
 rclk ck clk 50
 
 * gain pins at 12 dB through power-up, 0 dB once calibrated, then 4 and 8 dB for power
-vg1 g1 0 pwl(0 {vdd} 6.4u {vdd} 6.4002u 0 7.7u 0 7.7002u {vdd})
-vg0 g0 0 pwl(0 {vdd} 6.4u {vdd} 6.4002u 0 7.4u 0 7.4002u {vdd} 7.7u {vdd} 7.7002u 0)
+vg1 g1 0 pwl(0 {vdd} 9.0u {vdd} 9.0002u 0 10.3u 0 10.3002u {vdd})
+vg0 g0 0 pwl(0 {vdd} 9.0u {vdd} 9.0002u 0 10.0u 0 10.0002u {vdd} 10.3u {vdd} 10.3002u 0)
 rg1 g1 gain1 100
 rg0 g0 gain0 100
 
-* source: 50 ohm a side at 0.9 V, quiet through calibration, tone from 7 us
+* source: 50 ohm a side at 0.9 V, quiet through calibration, tone from 9.6 us
 vcm cm 0 0.9
-vsp sp cm sin(0 0.05 20e6 7u)
-vsn sn cm sin(0 -0.05 20e6 7u)
+vsp sp cm sin(0 0.05 20e6 9.6u)
+vsn sn cm sin(0 -0.05 20e6 9.6u)
 rsp sp inp 50
 rsn sn inn 50
 
-xdut inp inn loadp loadn ibias clk gain0 gain1 ready vdd 0 pindra
+xdut inp inn loadp loadn ibias clk gain0 gain1 pd cal_req ready tune0 tune1 tune2 tune3 tune4 tune5
++ vdd 0 pindra
+
+* no power-down, no request
+rpd 0 pd 100
+rreq 0 cal_req 100
 
 rl loadp loadn 100
 clp loadp 0 1p
@@ -40,19 +45,19 @@ set wr_singlescale
 set wr_vecnames
 save loadp loadn inp inn ready vdd#branch xdut.cal xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5
 
-tran 200p 7.95u 3u
+tran 200p 10.55u 3u
 let vload = v(loadp) - v(loadn)
 let vin = v(inp) - v(inn)
 let half = vsupply / 2
 
-* ready must rise before the first power window opens at 6.15 us
+* ready must rise before the first power window opens at 8.75 us
 let ready_at = -1
 meas tran ready_at when v(ready)=half rise=1
 if ready_at lt 0
   echo "ready never rose"
   quit 1
 end
-if ready_at gt 6.15u
+if ready_at gt 8.75u
   echo "ready rose after the first power window opened"
   quit 1
 end
@@ -65,17 +70,17 @@ let offset_untrimmed_mv = untrimmed * 1000
 echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 
 * trimmed offset, calibrated, 0 dB, no input
-meas tran trimmed avg vload from=6.6u to=7.0u
+meas tran trimmed avg vload from=9.2u to=9.6u
 let offset_mv = trimmed * 1000
 echo "offset_mv = $&offset_mv"
 
 * supply power after calibration at 12, 0, 4 and 8 dB
 * The tail current follows the setting, so every setting is printed and the row takes the
 * worst. 12 dB is read before the pins move, 4 and 8 dB over whole periods of the tone.
-meas tran supply12 avg i(vdd) from=6.15u to=6.35u
-meas tran supply0 avg i(vdd) from=6.6u to=7.0u
-meas tran supply4 avg i(vdd) from=7.55u to=7.65u
-meas tran supply8 avg i(vdd) from=7.85u to=7.95u
+meas tran supply12 avg i(vdd) from=8.75u to=8.95u
+meas tran supply0 avg i(vdd) from=9.2u to=9.6u
+meas tran supply4 avg i(vdd) from=10.15u to=10.25u
+meas tran supply8 avg i(vdd) from=10.45u to=10.55u
 foreach setting 12 0 4 8
   let power_mw = -supply$setting * vsupply * 1000
   echo "power_mw = $&power_mw"
@@ -85,7 +90,7 @@ end
 let code = 0
 let weight = 1
 foreach bit t0 t1 t2 t3 t4 t5
-  meas tran level find v(xdut.$bit) at=6.8u
+  meas tran level find v(xdut.$bit) at=9.4u
   if level gt half
     let code = code + weight
   end
@@ -101,7 +106,7 @@ echo "code_margin = $&code_margin"
 * calibration transient for the datasheet
 wrdata caltran.dat vload v(ready) v(xdut.cal) v(xdut.t0) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5)
 
-* tone record for the gain: four periods from 7.2 us
+* tone record for the gain: four periods from 9.8 us
 linearize vload vin
 wrdata tone.dat vin vload
 .endc

@@ -27,7 +27,13 @@ rs1 0 sel1 100
 rs2 0 sel2 100
 rs3 0 sel3 100
 
-xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n vdd 0 pindra_analog
+xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n pd bias_mask
++ toff toff toff toff toff toff toff toff toff toff tcmp vdd 0 pindra_analog
+
+* powered up, the detector's bias leg watched, the tuning replica idle
+rpd 0 pd 100
+rmask 0 bias_mask 100
+rtoff 0 toff 100
 
 rl loadp loadn 100
 clp loadp 0 1p

@@ -17,7 +17,12 @@ vcm cm 0 0.9
 rsp cm inp 50
 rsn cm inn 50
 
-xdut inp inn loadp loadn ibias clk gain0 gain1 ready vdd 0 pindra
+xdut inp inn loadp loadn ibias clk gain0 gain1 pd cal_req ready tune0 tune1 tune2 tune3 tune4 tune5
++ vdd 0 pindra
+
+* no power-down, no request
+rpd 0 pd 100
+rreq 0 cal_req 100
 
 rl loadp loadn 100
 clp loadp 0 1p
@@ -30,9 +35,9 @@ set num_threads=1
 set xtrtol=7
 save loadp loadn ready
 
-tran 200p 16.5u 5u
+tran 200p 18.5u 5u
 let half = vsupply / 2
-meas tran ready_at_end find v(ready) at=16.4u
+meas tran ready_at_end find v(ready) at=18.4u
 if ready_at_end lt half
   echo "calibration did not finish within the run"
   quit 1
@@ -41,8 +46,8 @@ end
 * settled level of the output common mode and the trimmed offset after the slow ramp
 let vocm = (v(loadp) + v(loadn)) / 2
 let vload = v(loadp) - v(loadn)
-meas tran final avg vocm from=16u to=16.4u
-meas tran ramp_offset avg vload from=16u to=16.4u
+meas tran final avg vocm from=18u to=18.4u
+meas tran ramp_offset avg vload from=18u to=18.4u
 let vocm_mv = final * 1000
 let ramp_offset_mv = ramp_offset * 1000
 echo "vocm_mv = $&vocm_mv"

@@ -181,21 +181,22 @@ the bench or row of ``signoff/pindra.toml`` that exercises it.
      - high
      - A 6-bit bank in steps of 0.01 C, and a search run twice with the comparator's inputs
        swapped or an auto-zeroed comparator.
-     - the bank is built (``pindra_bpf_net``) and ``bpf_f0`` holds the search bench's code;
-       the on-chip self-tune is not built yet
+     - ``self_tune_f0``, ``self_tune_code_gap`` and ``self_tune_code_margin`` from ``modes``
+       at every corner; the budget is written beside the replica in ``pindra_tune``
    * - F2
      - Waking from power-down would reset the logic, because the detector reads bias-good from
        vbn, which takes 20 to 40 ns to recover.
      - high
      - The logic masks the bias-good leg around both edges of pd.
-     - not built yet (power-down)
+     - ``pd_codes_kept``, ``pd_wake`` and ``pd_offset`` from ``modes``; the logic bench checks
+       the mask's timing and that rst_n never falls
    * - F3
      - Recalibration on request reran only the offset search, while f0 falls about 5.6% from
        -40 C to 85 C with the code held.
      - high
      - cal_req reruns the offset search and the tuning.
      - the drift with the code held is printed by ``bpf_tune`` (``bpf_drift_pct``) at every
-       corner; cal_req is not built yet
+       corner; ``recal_offset`` and ``recal_f0`` from ``recal`` at the slow corner
    * - F4
      - The bandpass's 20 dB noise figure was out of reach: the network's resistors add about
        19.4 kohm a side referred to the input.
@@ -206,7 +207,8 @@ the bench or row of ``signoff/pindra.toml`` that exercises it.
      - The detector draws about 14 uA, more than the 10 uA power-down target.
      - medium
      - The detector watches the supply on at most 2 uA in power-down.
-     - not built yet (power-down)
+     - ``por_current_pd`` and ``por_current_active`` from ``pd_current``, and
+       ``pd_supply_current`` from ``modes``
    * - B1
      - The bandpass section's common mode oscillated near 9 MHz. Both amplifiers invert their
        common mode through their resistor tails, so the path through R2 and R3 is a positive

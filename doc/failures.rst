@@ -309,3 +309,44 @@ unstable loop read 96 deg. The phase is now continuous from the lowest frequency
 stored loop record of the driver and the section read the same margins as before, and the
 unstable loop reads -267 deg. A test with a known answer holds a loop whose phase turns past
 -180 deg below its crossover.
+
+Bandpass bank too narrow at the crossings
+-----------------------------------------
+
+The first crossing runs of the section (``make crossings``) found the bank at its end at two
+crossings: ff at -40 C and 1.98 V with low passives needed code 69 and ended at 63, 4.2% above
+20 MHz, and ss at -40 C with low passives ended at 63, 1.3% above. The locked corners only pair
+low passives with 85 C, where res_high_po is higher. The bank steps went from 0.01 C to 0.0112 C
+(unit MIM 6.28 um square in place of 5.92) and the fixed part from 0.7 C to 0.695 C, so codes 3 to
+62 cover the locked corners and every crossing (``bpf_tune`` at all eleven), with half a step
+still within 0.63% of f0.
+
+Wake from power-down reset the logic
+------------------------------------
+
+The first whole-chip run of ``pd`` powered down with 1.9 uA and woke with rst_n falling 180 ns
+after pd fell, so the logic started its power-up wait again and ready stayed low. The logic
+released the detector's bias-good mask 80 ns after it restored the bias, as the plan's 20 to 40
+ns for vbn suggested. vbn charges every mirror gate of the core from 0 V and took about 450 ns to
+pass 0.85 V (typical), and the detector's bias-good leg saw it low. The mask is now held for 36
+clocks (720 ns) and ready follows at 44 clocks, 0.93 us after the pd pin falls.
+
+Logic library not loaded by the command benches
+-----------------------------------------------
+
+The first ``self_tune`` run printed no code: the deck it wrote included ``spice/pindra.spice``,
+whose d_cosim model names the library under ``$ROOT``, which only signoff replaces in the decks it
+runs itself. ngspice printed "Cannot open shared library" and ran the analog part with the logic's
+outputs at zero, and the bench's log check did not know that line. The benches that write chip
+decks now define the model first, with the project's root in it, and the log check fails on
+"cannot open" and "failed to load".
+
+Replica bank unlike the filter's
+--------------------------------
+
+The replica's first cut copied the filter's bank before its unit grew to 6.28 um, so its steps
+were 0.01 C against the filter's 0.0112 C. Its codes then drifted from the section's own by
+corner, and the drift read as the filter's finite-gain shift, a 3.8% spread of k, which broke
+the F1 budget (4.15% against 3%). With the same units and fixed part as the filter, the chip's
+code came within one of the search's at every corner (``self_tune``) and the budget closes at
+2.8%.

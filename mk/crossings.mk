@@ -11,7 +11,7 @@ CROSSINGS_DOC := doc/crossings.rst
 # The machine is shared, so at most two simulations run at once.
 CROSSINGS_JOBS ?= 2
 
-CROSSINGS_BENCHES := ac loop cmloop hd3 comp_tran trim_dc por_tran bias_op \
+CROSSINGS_BENCHES := ac loop cmloop hd3 comp_tran trim_dc por_tran bias_op pd_current tune_search \
   bpf_tune bpf_hd3 bpf_power bpf_loop_a0 bpf_loop_a63 bpf_loop_b0 bpf_loop_b63 \
   bpf_cmloop_a0 bpf_cmloop_a63 bpf_cmloop_b0 bpf_cmloop_b63
 CROSSINGS_CORNERS := slow slow_hot tt_hot_low ff_hot_low ff_cold_high ss_cold_high \

@@ -1,18 +1,28 @@
-// Power-up calibration of the Pindra driver. After reset we wait for the supply and bias to
-// settle, then select the 0 dB tap, short the summing nodes and run a 6-bit SAR on the trim DAC.
-// Each bit is set, given three clocks to settle and decided on the fourth rising edge from the
-// comparator. When the last bit is decided the short and the comparator are released, the gain
-// pins take over the tap select and ready rises. The code holds until the next reset.
+// Calibration and mode logic of the Pindra driver. After reset we wait for the supply and bias
+// to settle, trim the offset with a 6-bit SAR on the DAC (0 dB tap forced, summing nodes shorted),
+// then tune the bandpass section's banks with two 6-bit SAR passes on a replica, the second with
+// the replica comparator's inputs swapped, and keep the rounded mean. The pd pin powers the analog
+// core down and back up around the codes, and a rising edge on cal_req reruns both searches.
 module pindra_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
   input  logic [1:0] gain,
+  input  logic       pd,
+  input  logic       cal_req,
+  input  logic       tcmp,
   output logic [5:0] trim,
   output logic       cal,
   output logic       cmp_en,
   output logic [3:0] sel,
-  output logic       ready
+  output logic       ready,
+  output logic [5:0] tune,
+  output logic       pd_bias,
+  output logic       bias_mask,
+  output logic       tune_reset,
+  output logic       tune_charge,
+  output logic       tune_swap,
+  output logic       tcmp_en
 );
 
   // The detector can trip at 1.3 V on the slowest supported ramp (0 to 1.98 V in 10 us),
@@ -22,14 +32,33 @@ module pindra_ctrl (
   localparam int BIT_CLOCKS      = 4;
   localparam int COUNT_BITS      = $clog2(POWER_UP_CLOCKS);
 
+  // tuning trial: replica discharged, charged, then held for the comparator
+  localparam int DISCHARGE_CLOCKS = 2;
+  localparam int CHARGE_CLOCKS    = 2;
+  localparam int HOLD_CLOCKS      = 2;
+  localparam int TRIAL_CLOCKS     = DISCHARGE_CLOCKS + CHARGE_CLOCKS + HOLD_CLOCKS;
+
+  // vbn takes about 450 ns to climb from 0 V, because it charges every mirror gate of the
+  // core, so the bias-good mask stays on for 720 ns after the bias returns. With 80 ns the
+  // detector reset the logic at typical (pd bench). Ready follows 880 ns after the bias
+  // returns. With the synchroniser that is 920 to 940 ns after the pd pin falls, or up to
+  // 960 ns after a pulse shorter than two clocks, which holds pd_bias a clock longer. The
+  // limit is 1 us.
+  localparam int MASK_CLOCKS = 36;
+  localparam int WAKE_CLOCKS = 44;
+
   localparam logic [5:0] MID_CODE = 6'b100000;
   localparam logic [2:0] MSB      = 3'd5;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     POWER_UP,
     SETTLE,
     SEARCH,
-    DONE
+    TUNE,
+    MEAN,
+    DONE,
+    SLEEP,
+    WAKE
   } state_t;
 
   state_t                  state;
@@ -38,6 +67,16 @@ module pindra_ctrl (
   logic [1:0]              reset_sync;
   logic                    reset_n;
   logic [5:0]              decided;
+  logic [1:0]              pd_sync;
+  logic [2:0]              request_sync;
+  logic                    powered_down;
+  logic                    request;
+  logic                    waited;
+  logic                    codes_valid;
+  logic [5:0]              first_pass;
+  logic                    tune_bit;
+  logic [5:0]              tune_decided;
+  logic [5:0]              tune_mean;
 
   // reset synchroniser
   always_ff @(posedge clk or negedge rst_n) begin
@@ -47,6 +86,20 @@ module pindra_ctrl (
 
   assign reset_n = reset_sync[1];
 
+  // pin synchronisers
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      pd_sync      <= 2'b00;
+      request_sync <= 3'b000;
+    end else begin
+      pd_sync      <= {pd_sync[0], pd};
+      request_sync <= {request_sync[1:0], cal_req};
+    end
+  end
+
+  assign powered_down = pd_sync[1];
+  assign request      = request_sync[1] && !request_sync[2];
+
   // current bit decided, next bit set
   always_comb begin
     decided = trim;
@@ -54,10 +107,31 @@ module pindra_ctrl (
     if (bit_index != 3'd0) decided[bit_index - 3'd1] = 1'b1;
   end
 
+  // The second pass sees the comparator's inputs swapped, so its decision is inverted.
+  assign tune_bit = tune_swap ? !tcmp : tcmp;
+
+  always_comb begin
+    tune_decided = tune;
+    tune_decided[bit_index] = tune_bit;
+    if (bit_index != 3'd0) tune_decided[bit_index - 3'd1] = 1'b1;
+  end
+
+  assign tune_mean = 6'(({1'b0, first_pass} + {1'b0, tune} + 7'd1) >> 1);
+
   // sequencer
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      state     <= POWER_UP;
+      state       <= POWER_UP;
+      tune        <= MID_CODE;
+      first_pass  <= '0;
+      tune_reset  <= 1'b0;
+      tune_charge <= 1'b0;
+      tune_swap   <= 1'b0;
+      tcmp_en     <= 1'b0;
+      pd_bias     <= 1'b0;
+      bias_mask   <= 1'b0;
+      waited      <= 1'b0;
+      codes_valid <= 1'b0;
       count     <= '0;
       bit_index <= MSB;
       trim      <= MID_CODE;
@@ -67,9 +141,10 @@ module pindra_ctrl (
       case (state)
         POWER_UP: begin
           if (count == COUNT_BITS'(POWER_UP_CLOCKS - 1)) begin
-            state <= SETTLE;
-            count <= '0;
-            cal   <= 1'b1;
+            state  <= SETTLE;
+            count  <= '0;
+            cal    <= 1'b1;
+            waited <= 1'b1;
           end else begin
             count <= count + 1'b1;
           end
@@ -89,9 +164,11 @@ module pindra_ctrl (
             count <= '0;
             trim  <= decided;
             if (bit_index == 3'd0) begin
-              state <= DONE;
-              cal   <= 1'b0;
-              ready <= 1'b1;
+              state      <= TUNE;
+              cal        <= 1'b0;
+              bit_index  <= MSB;
+              tune       <= MID_CODE;
+              tune_reset <= 1'b1;
             end else begin
               bit_index <= bit_index - 3'd1;
             end
@@ -100,8 +177,108 @@ module pindra_ctrl (
           end
         end
 
-        default: ;
+        TUNE: begin
+          if (count == COUNT_BITS'(DISCHARGE_CLOCKS - 1)) begin
+            tune_reset  <= 1'b0;
+            tune_charge <= 1'b1;
+          end
+          if (count == COUNT_BITS'(DISCHARGE_CLOCKS + CHARGE_CLOCKS - 1)) begin
+            tune_charge <= 1'b0;
+            tcmp_en     <= 1'b1;
+          end
+
+          if (count == COUNT_BITS'(TRIAL_CLOCKS - 1)) begin
+            count   <= '0;
+            tcmp_en <= 1'b0;
+            if (bit_index != 3'd0) begin
+              tune       <= tune_decided;
+              bit_index  <= bit_index - 3'd1;
+              tune_reset <= 1'b1;
+            end else if (!tune_swap) begin
+              first_pass <= tune_decided;
+              tune       <= MID_CODE;
+              bit_index  <= MSB;
+              tune_swap  <= 1'b1;
+              tune_reset <= 1'b1;
+            end else begin
+              tune      <= tune_decided;
+              tune_swap <= 1'b0;
+              state     <= MEAN;
+            end
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        // The mean is taken a clock after the last decision, to keep the adder off the
+        // comparator's path, which has only half a period.
+        MEAN: begin
+          tune        <= tune_mean;
+          codes_valid <= 1'b1;
+          state       <= DONE;
+          ready       <= 1'b1;
+        end
+
+        DONE: begin
+          if (request) begin
+            state       <= SETTLE;
+            count       <= '0;
+            bit_index   <= MSB;
+            trim        <= MID_CODE;
+            cal         <= 1'b1;
+            ready       <= 1'b0;
+            codes_valid <= 1'b0;
+          end
+        end
+
+        // pd_bias is held for at least one clock, however short the pulse on pd
+        SLEEP: begin
+          if (!pd_bias) begin
+            pd_bias <= 1'b1;
+          end else if (!powered_down) begin
+            pd_bias <= 1'b0;
+            state   <= WAKE;
+            count   <= '0;
+          end
+        end
+
+        WAKE: begin
+          if (count == COUNT_BITS'(MASK_CLOCKS - 1)) bias_mask <= 1'b0;
+
+          if (count == COUNT_BITS'(WAKE_CLOCKS - 1)) begin
+            count <= '0;
+            if (codes_valid) begin
+              state <= DONE;
+              ready <= 1'b1;
+            end else if (waited) begin
+              state     <= SETTLE;
+              bit_index <= MSB;
+              trim      <= MID_CODE;
+              cal       <= 1'b1;
+            end else begin
+              state <= POWER_UP;
+            end
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        default: state <= POWER_UP;
       endcase
+
+      // Power-down entry overrides every state. The mask rises here and pd_bias a clock later,
+      // so the detector never sees vbn fall. An interrupted search starts again after wake.
+      if (powered_down && state != SLEEP) begin
+        state       <= SLEEP;
+        count       <= '0;
+        bias_mask   <= 1'b1;
+        cal         <= 1'b0;
+        ready       <= 1'b0;
+        tune_reset  <= 1'b0;
+        tune_charge <= 1'b0;
+        tune_swap   <= 1'b0;
+        tcmp_en     <= 1'b0;
+      end
     end
   end
 

@@ -59,8 +59,18 @@ EXPECTATIONS = {
         Expectation("rst_peak_fast_v", maximum=0.1, per_vdd=True, about="rst_n low below 1.25 V, 200 ns ramp"),
         Expectation("rst_peak_nobias_v", maximum=0.1, per_vdd=True, about="rst_n low with no bias current"),
     ],
+    "pd_current": [
+        Expectation("idd_por_pd_ua", maximum=2, about="detector current in power-down"),
+        Expectation("idd_por_active_ua", maximum=2, about="detector current with the bias present"),
+        Expectation("rst_pd_min_v", minimum=0.9, per_vdd=True, about="rst_n held high across power-down"),
+    ],
+    "tune_search": [
+        Expectation("tune_code_error", maximum=2, about="replica code within 2 of the section's own search"),
+        Expectation("tune_f0_error_pct", maximum=3, about="f0 within 3% at the replica's code"),
+        Expectation("tune_vref_max_v", maximum=0.6, about="reference low enough for the PMOS-input comparator"),
+    ],
     "bias_op": [
-        Expectation("vbn_v", minimum=0.75, maximum=0.92, about="detector trip of about 1.63 vbn within 1.3 to 1.6 V"),
+        Expectation("vbn_v", minimum=0.75, maximum=0.92, about="vbn near the 0.83 to 0.90 V at which the blocks were sized"),
         Expectation("vcmref_mv", minimum=525, maximum=575, about="vcmref within the output common-mode band"),
     ],
 }
@@ -82,6 +92,10 @@ SHOWN = {
                  ("rst_peak_fast_v", "rst_n peak, 200 ns (V)"), ("rst_peak_nobias_v", "rst_n peak, no bias (V)"),
                  ("idd_ua", "IDD (uA)")],
     "bias_op": [("vbn_v", "vbn (V)"), ("vcmref_mv", "vcmref (mV)"), ("vcm_ratio", "Ratio"), ("idiv_ua", "Divider (uA)")],
+    "pd_current": [("idd_por_active_ua", "Detector (uA)"), ("idd_por_pd_ua", "Detector in pd (uA)"),
+                   ("idd_bias_pd_na", "Bias in pd (nA)"), ("rst_pd_min_v", "rst_n low point (V)")],
+    "tune_search": [("tune_code", "Code"), ("tune_bpf_code", "Search code"), ("tune_code_error", "Error (codes)"),
+                    ("tune_f0_error_pct", "f0 error (%)"), ("tune_vref_max_v", "Reference (V)")],
     "bpf_tune": [("bpf_code", "Code"), ("bpf_f0_error_pct", "f0 error (%)"), ("bpf_q", "Q"),
                  ("bpf_gain_db", "Gain (dB)"), ("bpf_drift_pct", "f0 drift -40 to 85 C (%)")],
     "bpf_hd3": [("bpf_hd3_code", "Code"), ("bpf_hd3_dbc", "HD3 (dBc)"), ("bpf_hd3_level_mvppd", "Tone (mVppd)")],
@@ -105,6 +119,8 @@ ABOUT = {
     "trim_dc": ("pindra_trim", "code sweep with the gain nodes at 1.1 V"),
     "por_tran": ("pindra_por", "supply ramps of 200 ns and 10 us, and one with no bias current"),
     "bias_op": ("pindra_bias", "operating point from 100 uA and a 0.9 V input common mode"),
+    "pd_current": ("pindra_por, pindra_bias", "supply current active and in power-down, rst_n across pd"),
+    "tune_search": ("pindra_tune", "the logic's two-pass search run on the replica alone, against the section's own"),
     "bpf_tune": ("pindra_bpf", "tune search; f0, Q and gain at the code found, f0 drift with it held"),
     "bpf_hd3": ("pindra_bpf", "tune search, then HD3 of a 20 MHz tone, 300 mVppd at the load, always at 1.62 V"),
     "bpf_power": ("pindra_bpf", "supply power and output common mode after the supply ramp, code 32"),
@@ -415,8 +431,8 @@ def document(runs, corners, start, end, config, drawn=("pindra_amp",)):
         "applies to the",
         "10 us ramp, because on the 200 ns ramp the divider lags the supply. The comparator's offset bench",
         "(comp_offset) needs mismatch samples and takes about 3 minutes a corner, so it was not run at the",
-        "crossings. The calibration and start-up benches (cal and startup) take 3 to 4 minutes a run and were",
-        "not run either.")
+        "crossings. The benches of the whole chip with its logic (cal, startup, dip, modes and recal) take 3 to",
+        "5 minutes a run and were not run either.")
     text += list_table(["Bench", "Block", "Measures"], [[bench, *ABOUT[bench]] for bench in benches], [2, 2, 6])
     text += list_table(["Bench", "Figure", "Expected", "Reason"],
                        [[bench, expectation.figure, expectation.words(1.0) + " of the supply" * expectation.per_vdd,

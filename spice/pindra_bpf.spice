@@ -10,7 +10,8 @@
 + netap netan gateap gatean netbp netbn gatebp gatebn
 + foutap foutan outap outan foutbp foutbn outbp outbn vdd vss
 
-xbias inp inn ibias vbn vcmref vdd vss pindra_bias
+* no power-down in the section yet
+xbias inp inn ibias vss vbn vcmref vdd vss pindra_bias
 xnet inp inn netap netan outap outan netbp netbn outbp outbn tune0 tune1 tune2 tune3 tune4 tune5 vdd vss
 + pindra_bpf_net
 

@@ -208,3 +208,23 @@ def test_drift_known_answer_and_order():
     assert bpf_tune.drift_figures(19.4, 20.6)["bpf_drift_pct"] == pytest.approx(6.186, abs=1e-3)
     with pytest.raises(bpf_tune.TuneError):
         bpf_tune.drift_figures(0.0, 19.4)
+
+
+def test_chip_deck_gets_the_logic_model_first():
+    deck = bpf_tune.fill("Title\n.include $ROOT/spice/pindra.spice\nv1 a 0 1\n", "/h.sp", "/n.spice", None, name=None)
+    lines = deck.splitlines()
+    model = [index for index, line in enumerate(lines) if line.startswith(".model pindra_ctrl_logic d_cosim")]
+    include = lines.index(f".include {bpf_tune.ROOT}/spice/pindra.spice")
+    assert len(model) == 1 and model[0] < include
+    assert "$ROOT" not in deck
+    assert f'simulation="{bpf_tune.ROOT}/build/pindra_ctrl_cosim.so"' in lines[model[0]]
+    # a deck of the section alone gets none
+    assert "d_cosim" not in bpf_tune.fill(bpf_tune.DECK.read_text(), "/h.sp", "/n.spice", 5)
+
+
+def test_unloaded_logic_fails_the_run(tmp_path):
+    (tmp_path / "run.log").write_text(
+        "Cannot open shared library $ROOT/build/pindra_ctrl_cosim.so: no such file\n"
+        "Instance: a.xdut.alogic   Message: d_cosim failed to load simulation binary\n")
+    with pytest.raises(bpf_tune.TuneError):
+        bpf_tune.check_log(tmp_path / "run.log")

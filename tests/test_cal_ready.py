@@ -44,11 +44,11 @@ def ready_us(stdout):
 def test_ready_before_the_first_power_window(tmp_path):
     result = run_cal(tmp_path, "2p")
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    assert 5.0 < ready_us(result.stdout) < 6.15
+    assert 6.5 < ready_us(result.stdout) < 8.75
 
 
 def test_late_ready_fails_the_run(tmp_path):
-    # a reset held about 0.5 us longer pushes ready past 6.15 us
-    result = run_cal(tmp_path, "8p")
+    # a reset held about 1.5 us longer pushes ready past 8.75 us
+    result = run_cal(tmp_path, "24p")
     assert result.returncode != 0
     assert "ready rose after the first power window opened" in result.stdout

@@ -42,6 +42,17 @@ def test_bench_passes_on_the_product(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "failures") == 0
     assert int(re.search(r"sar_bench: (\d+) calibrations", result.stdout).group(1)) >= 1000
+    assert int(re.search(r"(\d+) tunings", result.stdout).group(1)) >= 1000
+    assert int(re.search(r"(\d+) power-downs", result.stdout).group(1)) >= 500
+
+    # pd at every step of the wait, both searches and the wake, a request at every step of
+    # the searches and the wake
+    steps = re.findall(r"sar_bench: (pd|request) seen at (\d+) of (\d+) steps of (\w+)", result.stdout)
+    assert {(pin, mode) for pin, _, _, mode in steps} == {
+        ("pd", "M_WAIT"), ("pd", "M_OFFSET"), ("pd", "M_TUNING"), ("pd", "M_WAKE"),
+        ("request", "M_OFFSET"), ("request", "M_TUNING"), ("request", "M_WAKE")}
+    assert all(seen == total for _, seen, total, _ in steps)
+    assert {(pin, mode): int(total) for pin, _, total, mode in steps}[("pd", "M_TUNING")] == 73
 
 
 def test_bench_catches_the_early_decision(tmp_path):
@@ -50,6 +61,22 @@ def test_bench_catches_the_early_decision(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "failures") > 0
     assert re.search(r"check final code: [1-9]\d* failed", result.stdout)
+
+
+def test_bench_catches_the_early_mask_release(tmp_path):
+    copy = tree_copy(tmp_path / "tree", ROOT / "tests" / "faults" / "ctrl_mask_early.patch")
+    result = run_script(copy, "sar_bench.sh", tmp_path / "work")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") > 0
+    assert re.search(r"check mask timing: [1-9]\d* failed", result.stdout)
+
+
+def test_bench_catches_an_uninverted_second_pass(tmp_path):
+    copy = tree_copy(tmp_path / "tree", CASES / "ctrl_swap_not_inverted.patch")
+    result = run_script(copy, "sar_bench.sh", tmp_path / "work")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "failures") > 0
+    assert re.search(r"check comparator offset cancelled: [1-9]\d* failed", result.stdout)
 
 
 # reset test
@@ -66,6 +93,43 @@ def test_reset_catches_a_register_without_reset(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figure(result.stdout, "unknown_outputs") > 0
     assert "unknown: cal of copy 0" in result.stdout
+
+
+def test_reset_covers_the_tuning_outputs(tmp_path):
+    copy = tree_copy(tmp_path / "tree", CASES / "ctrl_swap_without_reset.patch")
+    result = run_script(copy, "sar_reset.sh", tmp_path / "work")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "unknown_outputs") > 0
+    assert "unknown: tune_swap of copy 0" in result.stdout
+
+
+# cosim wrapper
+
+def vector_comment(text, name):
+    """The port comment of one wrapper vector, as a list of (signal, width), MSB first."""
+    match = re.search(rf"{name}(?:,)?\s*// \{{(.*?)\}}", text, re.S)
+    assert match, name
+    fields = re.sub(r"\s*//\s*", " ", match.group(1)).split(",")
+    result = []
+    for field in fields:
+        part = re.fullmatch(r"\s*(\w+)(?:\[(\d+):0\])?\s*", field)
+        assert part, field
+        result.append((part.group(1), int(part.group(2) or 0) + 1))
+    return result
+
+
+def test_cosim_vectors_match_their_comments():
+    text = (ROOT / "rtl" / "pindra_ctrl_cosim.sv").read_text()
+    connections = dict(re.findall(r"\.(\w+)\s*\((pins_(?:in|out)\[[\d:]+\])\)", text))
+    for name in ("pins_in", "pins_out"):
+        bit = sum(width for _, width in vector_comment(text, name))
+        width = int(re.search(rf"\[(\d+):0\]\s+{name}", text).group(1)) + 1
+        assert bit == width
+        for signal, size in vector_comment(text, name):
+            bit -= size
+            expected = f"{name}[{bit}]" if size == 1 else f"{name}[{bit + size - 1}:{bit}]"
+            assert connections[signal] == expected, signal
+        assert bit == 0
 
 
 # missing or garbled input

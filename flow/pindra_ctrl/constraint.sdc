@@ -17,10 +17,10 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# The comparator evaluates while clk is low, so cmp moves after the falling edge.
-# We allow it 4 ns past that edge, leaving 6 ns to the sampling edge.
-set_input_delay -clock clk -clock_fall -max 4.0 [get_ports cmp]
-set_input_delay -clock clk -clock_fall -min 0.5 [get_ports cmp]
+# Both comparators evaluate while clk is low, so cmp and tcmp move after the falling edge.
+# We allow them 4 ns past that edge, leaving 6 ns to the sampling edge.
+set_input_delay -clock clk -clock_fall -max 4.0 [get_ports {cmp tcmp}]
+set_input_delay -clock clk -clock_fall -min 0.5 [get_ports {cmp tcmp}]
 
 set_input_delay -clock clk -max [expr 0.2 * $period] [get_ports {gain[*]}]
 set_input_delay -clock clk -min 0.0 [get_ports {gain[*]}]
@@ -29,6 +29,9 @@ set_input_delay -clock clk -min 0.0 [get_ports {gain[*]}]
 # Its release is resynchronised, so we keep recovery and drop removal.
 set_input_delay -clock clk [expr 0.2 * $period] [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# pd and cal_req are pins with no timing to clk and reach only their two-flop synchronisers.
+set_false_path -from [get_ports {pd cal_req}]
 
 set_output_delay -clock clk -max [expr 0.2 * $period] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]

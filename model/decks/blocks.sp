@@ -25,8 +25,14 @@ vsel3 sel3 0 0
 vcm cm 0 0.9
 rsp cm inp 50
 rsn cm inn 50
-xa inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n
+xa inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n pd bias_mask
++ toff toff toff toff toff toff toff toff toff toff tcmp
 + sumfp sumfn sumap suman outp outn outp outn vdd 0 pindra_assembly
+
+* powered up, the detector's bias leg watched, the tuning replica idle
+rpd 0 pd 100
+rmask 0 bias_mask 100
+rtoff 0 toff 100
 vinjp jp sumap dc 0 ac 1
 vinjn jn suman dc 0 ac -1
 vyp sumfp jp dc 0
@@ -61,7 +67,7 @@ xfc icp icn scp scn ocp ocn sel0 sel1 sel2 sel3 cal vdd 0 pindra_fbnet
 
 * trim DAC alone with its own bias block, at codes 0 and 63 and with cal high
 ibd vdd ibd 100u
-xbd cm cm ibd vbd vcmd vdd 0 pindra_bias
+xbd cm cm ibd 0 vbd vcmd vdd 0 pindra_bias
 vd0p d0p 0 1.1
 vd0n d0n 0 1.1
 vd63p d63p 0 1.1

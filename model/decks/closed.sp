@@ -28,7 +28,13 @@ vsn sn cm dc 0 ac -0.5
 rsp sp inp 50
 rsn sn inn 50
 
-xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n vdd 0 pindra_analog
+xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n pd bias_mask
++ toff toff toff toff toff toff toff toff toff toff tcmp vdd 0 pindra_analog
+
+* powered up, the detector's bias leg watched, the tuning replica idle
+rpd 0 pd 100
+rmask 0 bias_mask 100
+rtoff 0 toff 100
 
 * matched load
 rl loadp loadn 100

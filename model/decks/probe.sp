@@ -30,8 +30,14 @@ rsn cm inn 50
 * so the core keeps its operating point with the loop open. The gates are driven in
 * antiphase for the pair's admittance, or held while 1 mA goes into each gain node for its
 * admittance and for the follower's gain with its real load.
-xo inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n
+xo inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n pd bias_mask
++ toff toff toff toff toff toff toff toff toff toff tcmp
 + sumfp sumfn sump sumn outp outn outp outn vdd 0 pindra_assembly
+
+* powered up, the detector's bias leg watched, the tuning replica idle
+rpd 0 pd 100
+rmask 0 bias_mask 100
+rtoff 0 toff 100
 vgp sump 0 dc 0.72 ac 1
 vgn sumn 0 dc 0.72 ac 1 180
 vfp sumfp 0 dc 0.72

@@ -8,7 +8,7 @@ vcm cm 0 0.9
 rsp cm inp 50
 rsn cm inn 50
 
-xdut inp inn ibias vbn vcmref vdd 0 pindra_bias
+xdut inp inn ibias 0 vbn vcmref vdd 0 pindra_bias
 
 .control
 set num_threads=1

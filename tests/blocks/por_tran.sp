@@ -7,24 +7,28 @@ pindra_por supply ramps with and without the bias current
 vfast vf 0 pwl(0 0 200n {vdd})
 ibf 0 vbf 100u
 xbf vbf vbf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xfast vbf rf vf 0 pindra_por
+xfast vbf 0 rf vf 0 pindra_por
 
-* 10 us ramp to 1.1 vdd, then down to 1.2 V for the falling trip
-vslow vs 0 pwl(0 0 10u {1.1*vdd} 12u {1.1*vdd} 22u 1.2)
+* 10 us ramp to 1.1 vdd, then down to 0.8 V for the falling trip
+vslow vs 0 pwl(0 0 10u {1.1*vdd} 12u {1.1*vdd} 24u 0.8)
 ibs 0 vbs 100u
 xbs vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xslow vbs rs vs 0 pindra_por
+xslow vbs 0 rs vs 0 pindra_por
 
 * 10 us ramp with the bench current missing
 vnone vn 0 pwl(0 0 10u {1.1*vdd})
 ibn 0 vbz 0
 xbn vbz vbz 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xnone vbz rn vn 0 pindra_por
+xnone vbz 0 rn vn 0 pindra_por
+
+* 10 us ramp, no bench current, bias leg masked as in power-down
+vmask vm 0 pwl(0 0 10u {1.1*vdd})
+xmask 0 vm rm vm 0 pindra_por
 
 .control
 set num_threads=1
-save vf rf vs rs vn rn vbz i(vslow)
-tran 2n 22u
+save vf rf vs rs vn rn vbz vm rm i(vslow)
+tran 2n 24u
 let hf = v(rf) - 0.5*v(vf)
 let hs = v(rs) - 0.5*v(vs)
 
@@ -55,6 +59,12 @@ meas tran idd avg i(vslow) from=11u to=12u
 * no bias current
 meas tran peak_none max v(rn)
 
+* masked, no bias current
+let hm = v(rm) - 0.5*v(vm)
+meas tran tm_start when v(vm)=0.2 rise=1
+meas tran tm_trip when hm=0 rise=1 from=tm_start
+meas tran vtrip_masked find v(vm) at=tm_trip
+
 let hyst_mv = (vtrip - vfall)*1e3
 let idd_ua = -idd*1e6
 echo "trip_v = $&vtrip"
@@ -67,5 +77,6 @@ echo "rise_fast_v = $&vrise_fast"
 echo "rst_peak_fast_v = $&peak_fast"
 echo "rst_peak_nobias_v = $&peak_none"
 echo "idd_ua = $&idd_ua"
+echo "trip_masked_v = $&vtrip_masked"
 .endc
 .end

@@ -21,7 +21,12 @@ rinp cm inp 50
 rinn cm inn 50
 rload loadp loadn 100
 
-xdut inp inn loadp loadn ibias clk gain0 gain1 ready vdd 0 pindra
+xdut inp inn loadp loadn ibias clk gain0 gain1 pd cal_req ready tune0 tune1 tune2 tune3 tune4 tune5
++ vdd 0 pindra
+
+* no power-down, no request
+rpd 0 pd 100
+rreq 0 cal_req 100
 
 .option noinit
 
