@@ -45,7 +45,9 @@ set wr_singlescale
 set wr_vecnames
 save loadp loadn inp inn ready vdd#branch xdut.cal xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5
 
-tran 200p 10.55u 3u
+* The step is capped at 1 ns. The sources' edges are breakpoints of their own, and a 200 ps cap
+* took 2.2 to 2.7 times as long for the same figures (cal and the power-down run at typical).
+tran 200p 10.55u 3u 1n
 let vload = v(loadp) - v(loadn)
 let vin = v(inp) - v(inn)
 let half = vsupply / 2

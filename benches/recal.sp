@@ -40,7 +40,9 @@ set num_threads=1
 set xtrtol=7
 save loadp loadn ready xdut.t0 xdut.t1 xdut.t2 xdut.t3 xdut.t4 xdut.t5 tune0 tune1 tune2 tune3 tune4 tune5
 
-tran 200p 11.4u 5u
+* The step is capped at 1 ns. The sources' edges are breakpoints of their own, and a 200 ps cap
+* took 2.2 to 2.7 times as long for the same figures (cal and the power-down run at typical).
+tran 200p 11.4u 5u 1n
 let vload = v(loadp) - v(loadn)
 let half = vsupply / 2
 

@@ -35,7 +35,9 @@ set num_threads=1
 set xtrtol=7
 save loadp loadn ready
 
-tran 200p 18.5u 5u
+* The step is capped at 1 ns. The sources' edges are breakpoints of their own, and a 200 ps cap
+* took 2.2 to 2.7 times as long for the same figures (cal and the power-down run at typical).
+tran 200p 18.5u 5u 1n
 let half = vsupply / 2
 meas tran ready_at_end find v(ready) at=18.4u
 if ready_at_end lt half

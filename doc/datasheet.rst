@@ -42,9 +42,21 @@ Pins
      - in
      - Gain setting, read as gain1 gain0 (00 is 0 dB, 01 is 4 dB, 10 is 8 dB, 11 is 12 dB), applied
        once ready is high.
+   * - pd
+     - in
+     - Power-down, high = down. A logic level with no pull of its own, so it must be driven low
+       in operation. The codes are kept through it.
+   * - cal_req
+     - in
+     - A rising edge asks for a new offset search and tuning once ready is high. Requests during
+       a search, in power-down or during the wake are ignored.
    * - ready
      - out
-     - High once calibration has finished.
+     - High once the offset search and the tuning have finished, pd is low and the wake time
+       has passed. It is the done flag of both searches.
+   * - tune0 to tune5
+     - out
+     - Bank code for the bandpass section's tune pins, tune5 the MSB, found by the replica.
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V.
@@ -76,24 +88,37 @@ Operating range
 Power-up and calibration
 ------------------------
 
-A power-on detector holds the logic in reset until the supply has passed 1.37 to 1.47 V (on a
-10 us ramp, over the corners and their crossings) and the bias current is present. The logic
-then waits 256 clocks (5.12 us), which outlasts the rest of a 10 us supply ramp, so the search
-always runs at the final supply. It then selects the 0 dB tap whatever the gain pins say,
+A power-on detector holds the logic in reset until the supply has passed 1.36 to 1.49 V on a
+10 us ramp (``por_tran`` at the four corners, schematic) and the bias current is present. It
+compares a 7.3 Mohm divider with a reference of its own, so it keeps watching the supply on
+0.8 to 1.5 uA (``pd_current``) whether or not the chip is powered down. The logic then waits
+256 clocks (5.12 us), which outlasts the rest of a 10 us supply ramp, so both searches run at
+the final supply.
+
+The offset search comes first. The logic selects the 0 dB tap whatever the gain pins say,
 shorts the summing nodes and enables the comparator. With the summing nodes shorted the
 amplifier runs open loop on its own offset, and the comparator reads the follower outputs once
 a clock. Each of the six bits is set, given three clocks to settle and kept or cleared on the
 fourth. A half unit of the DAC is on during the search, so the result rounds to the nearest
-code. After the sixth decision the short and the comparator are released, the gain pins take
-over the tap and ready rises, about 5.7 us after the detector trips. The code holds until the
-next power-up.
+code. The search takes 28 clocks.
+
+The tuning follows, in 74 clocks. The replica ``pindra_tune`` holds 5.246 units of the bandpass
+section's R and a copy of its C with a bank of its own. A current from the bias line runs
+through the resistor to make a reference and into the capacitor for exactly two clock periods,
+so the capacitor reaches the reference when k R C is 40 ns. The replica's comparator then
+decides, and the logic runs a 6-bit SAR on the replica's bank. It runs twice, the second time
+with the comparator's inputs and the two mirror outputs swapped, and takes the rounded mean of
+the two codes, so the comparator's offset and the mirror's mismatch cancel. The tune pins carry
+the result. The short and the comparator are released, the gain pins take over the tap and
+ready rises. After a 200 ns supply ramp that is 7.55 to 8.17 us from the start of the ramp over
+the four corners (``modes``). The codes hold until the next power-up or request.
 
 .. image:: calibration_typical.png
 
 The calibration transient above is the ``cal`` run at typical of the run named under Results,
 with the drawn blocks extracted. The
 supply ramps in 200 ns, the gain pins ask for 12 dB through power-up and 0 dB once ready is
-high, and a 20 MHz tone starts at 7 us.
+high, and a 20 MHz tone starts at 9.6 us.
 
 The search can only null what it sees with the summing nodes shorted. Any mismatch of the
 feedback resistors' ratio is outside the loop: the common-mode current from the 0.9 V input to
@@ -102,6 +127,86 @@ the 0.55 V outputs then adds an offset that calibration cannot see. The model gi
 sample can land one or two codes from the code that would null it in closed loop. The
 comparator's own offset is divided by the open-loop gain during calibration (14 to 24 over the
 corners) and adds 0.07 to 0.10 mV of sigma at the load (model runs of the same CI run).
+
+Power-down
+----------
+
+With pd high the logic first masks the detector's bias-good leg and one clock later asserts its
+own power-down line. That line cuts the bias mirror and ties vbn to vss, ties the PMOS load
+gates to vdd and the gain nodes to vss, and ties the bias pin to vdd, so the pair, loads,
+followers, sinks, error amplifier, DAC, comparator and replica carry no current and the bias
+source has no voltage left to drive. The logic stays powered and keeps the trim and tune codes,
+the detector keeps watching the supply, and ready is low. When pd falls the logic restores the
+bias, holds the mask for 36 clocks (720 ns) while vbn recovers from 0 V (about 450 ns at
+typical), and raises ready 44 clocks after the bias returns, without a new search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 3 4
+
+   * - Figure
+     - Value
+     - Bench
+   * - pd logic level
+     - high = down, no default
+     - the pin must be driven
+   * - Supply current in power-down
+     - @PD_UA@
+     - ``modes``, average over the second microsecond of a 2 us pd pulse
+   * - ready after pd falls
+     - @PD_WAKE@
+     - ``modes``
+   * - Trim and tune codes across pd
+     - unchanged at every corner
+     - ``modes``
+   * - Offset at the load after the wake
+     - @PD_OFFSET@
+     - ``modes``
+   * - Differential output impedance while down, 20 MHz
+     - @ZPD@
+     - ``zout_pd``
+   * - Detector current, active and in power-down
+     - @POR_UA@
+     - ``pd_current``
+
+A pd pulse shorter than two clocks still holds the bias off for one clock. pd during the
+power-up wait restarts the wait after the wake, and pd during a search aborts it, so both
+searches run again after the wake and ready stays low until they end.
+
+Recalibration on request
+------------------------
+
+A rising edge on cal_req, synchronised by two flops, reruns the offset search with the 0 dB tap
+forced and then the tuning, and ready is low until both end, @RECAL_US@ after the edge
+(``recal``). The input must carry no differential signal meanwhile, as at power-up. The searches
+are needed because both codes drift with temperature: res_high_po rises about 0.5e-3 per kelvin
+and MIM does not move, so f0 falls with the bank code held.
+
+The ``recal`` bench runs at the slow corner. The chip calibrates and tunes at -40 C, then the
+codes found are held at 85 C, then the chip powers up at 85 C and a request reruns both
+searches. @RECAL_TABLE@
+
+Which codes survive what:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 3 3
+
+   * - Event
+     - Trim code
+     - Tune code
+   * - Gain change
+     - kept
+     - kept
+   * - pd pulse
+     - kept
+     - kept
+   * - cal_req
+     - searched again
+     - searched again
+   * - Supply dip below the detector's falling trip (1.07 to 1.20 V), or a power cycle
+     - reset to 100000 and searched again
+     - reset to 100000 and searched again
 
 Model
 -----
@@ -862,27 +967,27 @@ corner. Power is judged at typical only, after calibration, at every gain settin
 100 uA bias current, which the bench draws from vdd. The noise
 figure and the calibration yield are stretch rows, printed and gating nothing.
 
-Bandpass section (first cut)
-----------------------------
+Bandpass section
+----------------
 
 ``pindra_bpf`` is a two-pole bandpass at 20 MHz made of two copies of the amplifier core in a
 two-integrator loop (amp A lossy, amp B lossless, R3 crossed back to amp A), with a 6-bit
-capacitor bank in each integrator that the code ``tune0`` to ``tune5`` switches. Until the chip
-tunes itself, the ``bpf_tune`` bench finds the code at each corner. In the run named under
-Results it found codes 30, 9, 4 and 60 at typical, slow, slow_hot and fast, with f0 within 0.45%
-of 20 MHz, Q 1.88 to 2.01 and the gain at f0 -0.28 to +0.29 dB from the pins to amp A's follower
-outputs. Each amplifier keeps at least 77.9 deg of loop margin at both ends of the bank. The
-code margin is 3 at fast and 4 at slow_hot, so the bank only just covers the corners. The model
-predicts the same code at every corner.
+capacitor bank in each integrator that the code ``tune0`` to ``tune5`` switches. Each step is
+0.0112 C over a fixed 0.695 C, so codes 3 to 62 cover the four corners and every crossing of the
+specification's ranges. Both amplifiers invert their common mode through their resistor tails,
+so the path through R2 and R3 closes a positive common-mode loop. Each summing node therefore
+returns to both outputs of its own amplifier through two equal resistors, 1.5 mS a node, which
+cancel for the differential signal and give each amplifier a local common-mode loop. The summing
+nodes are fed from vdd to 0.72 V. In Pindra the replica tunes the section (see Power-up and
+calibration). The ``bpf_tune`` bench searches the code at each corner for comparison.
 
-The section is not finished, because its common mode is unstable: a small common-mode step
-grows at about 9 MHz until the outputs reach the rails. The figures above are small-signal
-figures about its operating point, and the power, output common-mode and HD3 rows are open.
+@BPF_TABLE@
 
 .. image:: bpf_response.png
 
 Response from the input pins to amp A's follower outputs at the code found at each corner,
-``bpf_tune`` runs of the run named under Results, pindra_amp and pindra_rser extracted.
+``bpf_tune`` runs of the run named under Results, pindra_amp and pindra_rser extracted, the
+network as its schematic.
 
 Plots
 -----

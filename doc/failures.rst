@@ -328,8 +328,12 @@ The first whole-chip run of ``pd`` powered down with 1.9 uA and woke with rst_n 
 after pd fell, so the logic started its power-up wait again and ready stayed low. The logic
 released the detector's bias-good mask 80 ns after it restored the bias, as the plan's 20 to 40
 ns for vbn suggested. vbn charges every mirror gate of the core from 0 V and took about 450 ns to
-pass 0.85 V (typical), and the detector's bias-good leg saw it low. The mask is now held for 36
-clocks (720 ns) and ready follows at 44 clocks, 0.93 us after the pd pin falls.
+pass 0.85 V (typical), and the detector's bias-good leg saw it low. The mask went to 36 clocks
+(720 ns), with ready at 44 clocks, 0.93 us after the pd pin falls. The clean-clone run then reset
+the logic at the slow corner: vbn still climbed at 1 V/us, because the LVT PMOS that parts vbn
+from the bias pin in power-down passed only some 30 uA at ss and -40 C with its source at 0.9 V.
+An NMOS beside it, gated by the inverse of pd, makes it a transmission gate, and vbn now passes
+0.83 V 150 ns after the bias returns at slow (power-down run at slow, schematic bias).
 
 Logic library not loaded by the command benches
 -----------------------------------------------

@@ -38,10 +38,10 @@ module pindra_ctrl (
   localparam int HOLD_CLOCKS      = 2;
   localparam int TRIAL_CLOCKS     = DISCHARGE_CLOCKS + CHARGE_CLOCKS + HOLD_CLOCKS;
 
-  // vbn takes about 450 ns to climb from 0 V, because it charges every mirror gate of the
-  // core, so the bias-good mask stays on for 720 ns after the bias returns. With 80 ns the
-  // detector reset the logic at typical (pd bench). Ready follows 880 ns after the bias
-  // returns. With the synchroniser that is 920 to 940 ns after the pd pin falls, or up to
+  // The bias-good mask stays on for 720 ns after the bias returns. vbn recovers in about
+  // 100 ns through the bias block's pass gate, but a detector reset here would cost a whole
+  // power-up, and with 80 ns and a slower pass gate it did reset the logic (power-down run).
+  // Ready follows 880 ns after the bias returns. With the synchroniser that is 920 to 940 ns after the pd pin falls, or up to
   // 960 ns after a pulse shorter than two clocks, which holds pd_bias a clock longer. The
   // limit is 1 us.
   localparam int MASK_CLOCKS = 36;

@@ -18,10 +18,13 @@ xmref ibias ibias dsrc vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 
 xsb dsrc pdb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.525 pd=43.32 ps=49.91
 
 * bias line filter, 3.6k with 1 pF
-* The LVT PMOS parts vbn from the pin at vdd in power-down. Its few kohm add to the
-* filter's 3.6k, and L 1 keeps its leakage from the pin to xoff at some 60 nA at fast.
+* A transmission gate parts vbn from the pin at vdd in power-down. The LVT PMOS alone passed
+* some 30 uA at ss and -40 C with vbn low, so vbn climbed at 1 V/us after a wake and the
+* detector reset the logic (modes at slow). The NMOS carries the wake while vbn is low. L 1
+* on the PMOS keeps its leakage from the pin to xoff at some 60 nA at fast.
 xrvbn ibias vf vss sky130_fd_pr__res_high_po w=1 l=10
 xpass vf pd vbn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xpassn vf pdb vbn vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * vbn to vss in power-down

@@ -161,14 +161,25 @@ xcb5_30 vc bank5 sky130_fd_pr__cap_mim_m3_1 w=6.28 l=6.28
 xcb5_31 vc bank5 sky130_fd_pr__cap_mim_m3_1 w=6.28 l=6.28
 xsb5 bank5 tune5 vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.15 nf=32 ad=20.88 as=22.18 pd=153.3 ps=162.9
 
+* clock held high between trials
+* The comparator resets while its clock is high. Holding it there outside a trial, with the
+* flip-flop below, saves the comparator's switching current while the chip runs, and took about
+* a tenth off the simulation time of the whole chip (3 us at typical).
+xgin clkr clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgip clkr clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgan0 gclk clkr gmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgan1 gmid active vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xgap0 gclk clkr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgap1 gclk active vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * comparator enable one clock late
 * The comparator's kickback moves the reference by about 50 mV at each reset, and the
 * reference takes more than the 10 ns clock phase to recover through the string. The
 * capacitor also keeps about 1 mV of each evaluation's charge. So of the two evaluations
 * that tcmp_en spans, only the second runs, after a quiet hold: the enable passes through a
 * flip-flop on clk and is ANDed with itself.
-xck0n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xck0p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xck0n clkb gclk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xck0p clkb gclk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xck1n clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xck1p clki clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xma0n tcmp_en clkb mst0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -207,5 +218,5 @@ xinn1 vc swap cmpn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * keep that charge common-mode until the decision is made.
 xcinp cmpp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcinn cmpn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcmp cmpp cmpn clk cmpen tcmp vdd vss pindra_comp
+xcmp cmpp cmpn gclk cmpen tcmp vdd vss pindra_comp
 .ends pindra_tune

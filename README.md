@@ -110,23 +110,32 @@ Each block's shortest bench was also run once at the crossings of the specificat
 transistors, 85 C at 1.62 V). `doc/crossings.rst` records every run with its command, corner,
 figures and result.
 
-## Bandpass section (first cut)
+## Bandpass section
 
 `pindra_bpf` is a two-pole bandpass for the IF at 20 MHz built from two copies of the driver's
 amplifier core. Amp A is a lossy integrator (R1 in, RQ and C1 across) and amp B an integrator
 (R2 in, C2 across). R3 returns amp B's output to amp A's summing nodes with the sides crossed,
 which gives the loop its inversion. Each amplifier has its own pindra_cmfb at the 0 dB tail
 setting, and one pindra_bias serves both. Amp A drives the load through pindra_rser, as the
-driver does. C1 and C2 are each 0.7 C fixed plus a 6-bit bank of 0.01 C steps, switched at the
-output end, so the code tunes f0 over the corners. The passive network, with a common-mode feed
-from the input pins that puts every summing node at 0.72 V, is the leaf `pindra_bpf_net`.
+driver does. C1 and C2 are each 0.695 C fixed plus a 6-bit bank of 0.0112 C steps, switched at
+the output end, so that codes 3 to 62 cover the four corners and every crossing of the
+specification's ranges. The passive network is the leaf `pindra_bpf_net`.
+
+Both amplifiers invert their common mode through their resistor tails, so the path through R2
+and R3 is a positive common-mode loop, and the first cut oscillated near 9 MHz. Each summing
+node now returns to both outputs of its own amplifier through two equal resistors (1.5 mS a
+node). Their differential currents cancel, so the transfer is unchanged, and each amplifier
+gets a local common-mode loop that outweighs the path through the other. A resistor from vdd
+lifts each summing node to 0.72 V, the driver's 0 dB level.
 
 ```
  inp,inn --R1--+--[ amp A ]--+-- outA --Rser-- loadp,loadn
                |             |
                +--C1 bank----+            outA --R2--+--[ amp B ]--+-- outB
                +--RQ---------+                       +--C2 bank----+
-               +--R3 from outB, sides crossed
+               +--R3 from outB, sides crossed        +--Rc to outB+ and outB-
+               +--Rc to outA+ and outA-              +--Rf from vdd
+               +--Rf from vdd
 ```
 
 | Pin | Direction | Function |
@@ -134,35 +143,16 @@ from the input pins that puts every summing node at 0.72 V, is the leaf `pindra_
 | inp, inn | in | differential input, 0.9 V common mode from 50 ohm a side |
 | loadp, loadn | out | to the 100 ohm differential load through the 50 ohm series resistors |
 | ibias | in | 100 uA bias current |
-| tune0 to tune5 | in | bank code, tune5 the MSB; a search bench sets it until the on-chip tuning exists |
+| tune0 to tune5 | in | bank code, tune5 the MSB, from Pindra's tune pins |
 | vdd, vss | supply | 1.8 V nominal |
 
-Until the chip tunes itself, the `bpf_tune` bench searches the code at each corner (a binary
-search on f0 with both neighbours checked, 7 to 9 AC runs) and prints f0, Q and the gain at the
-code it finds. These rows are the project's own, from the clean-clone run of 073134d (pindra_amp and pindra_rser
-extracted, the network and the rest as schematics):
+In Pindra the replica finds the code at power-up (see Power-up and modes). The `bpf_tune` bench
+searches it at each corner as a reference (a binary search on f0 with both neighbours checked,
+7 to 9 AC runs), and prints f0, Q and the gain at the code it finds, the response at codes 0,
+32 and 63, and f0 with the code held at -40 C and 85 C. These rows are the project's own, from
+@RUN@ (pindra_amp and pindra_rser extracted, the network and the rest as schematics):
 
-| Row (project's own) | typical | slow | slow_hot | fast | Limit |
-|---|---|---|---|---|---|
-| Code found (model's code) | 30 (30) | 9 (9) | 4 (4) | 60 (60) | at least 1 from either end |
-| f0 at the code found | 20.003 MHz | 20.026 MHz | 20.090 MHz | 20.057 MHz | within 3% of 20 MHz |
-| Q | 2.00 | 2.01 | 1.92 | 1.88 | 1.8 to 2.2 |
-| Gain at f0, pins to follower outputs | +0.27 dB | +0.29 dB | -0.15 dB | -0.28 dB | -0.5 to 0.5 dB |
-| Amp A loop phase margin, code 0 / 63 | 87.4 / 81.8 deg | 89.6 / 84.4 deg | 88.6 / 83.1 deg | 87.4 / 81.0 deg | at least 45 deg |
-| Amp B loop phase margin, code 0 / 63 | 85.0 / 79.5 deg | 87.6 / 82.7 deg | 85.8 / 80.5 deg | 84.2 / 77.9 deg | at least 45 deg |
-| Noise figure at 20 MHz, 100 ohm source (stretch) | 27.9 dB | 26.6 dB | 28.7 dB | 29.3 dB | printed |
-| Supply power, output common mode, HD3 | open | open | open | open | see below |
-
-The section is not finished. Its common mode is unstable: started from its operating point, a
-small common-mode step grows at about 9 MHz and reaches the rails within 300 ns at every corner,
-because the common mode sees no crossing in R3 and each amplifier's resistor tail turns a
-common-mode step at its summing nodes into one at its output (see `doc/failures.rst`). The AC
-figures above are small-signal figures about that operating point, and the power, output
-common-mode and HD3 rows stand open in `signoff/pending`. The noise figure at 20 MHz against
-100 ohm is 26.6 to 29.3 dB over the corners (`bpf_noise`, stretch row), with the common-mode feed
-resistors the largest source. The model gives the section's f0, Q and gain from the network's
-values and the amplifier's physical open loop, and predicts the same code as the search at each
-corner (`model_bpf_code`).
+@BPF_TABLE@
 
 ![Bandpass response at the code found](doc/bpf_response.png)
 
@@ -198,25 +188,56 @@ n-well to substrate 565.08 um2 and 99.58 um.
 
 <img src="doc/pindra_trim_layout.png" alt="Layout of pindra_trim" height="400"> <img src="doc/pindra_comp_layout.png" alt="Layout of pindra_comp" height="400"> <img src="doc/pindra_rser_layout.png" alt="Layout of pindra_rser" height="400">
 
-## Power-up
+## Power-up and modes
 
-The power-on detector holds the logic in reset until the supply passes 1.37 to 1.47 V (over
-the corners and their crossings, on a 10 us ramp) and the bench current is present. The logic then waits 256
-clocks (5.12 us at 50 MHz), which outlasts a supply ramp of up to 10 us from 0 V, so the
-search always runs at the final supply. Calibration itself takes 28 clocks: the 0 dB tap is
-selected whatever the gain pins say, the summing nodes are shorted, and six SAR decisions
-are made four clocks apart. The input must carry no differential signal from reset until
-ready rises, about 5.7 us after the detector trips.
+The power-on detector holds the logic in reset until the supply passes 1.36 to 1.49 V on a
+10 us ramp (`por_tran`, four corners, schematic) and the bias current is present. It compares a
+7.3 Mohm divider with a reference of its own, so it watches the supply on 0.8 to 1.5 uA, also
+in power-down. The logic then waits 256 clocks (5.12 us at 50 MHz), which outlasts a supply
+ramp of up to 10 us from 0 V, so both searches run at the final supply.
+
+The offset search takes 28 clocks: the 0 dB tap is selected whatever the gain pins say, the
+summing nodes are shorted, and six SAR decisions are made four clocks apart. The tuning
+follows in 74 clocks. The replica `pindra_tune`, 5.246 units of the bandpass section's R and a
+copy of its C with a bank of its own, is charged for two clock periods from a current that
+makes its reference across the resistor, and a 6-bit SAR finds the code at which k R C is 40
+ns. It runs twice, the second time with the comparator's inputs and the mirror outputs swapped,
+and the tune pins take the rounded mean. ready is the done flag of both searches: after a
+200 ns supply ramp it rises @READY@ from the start of the ramp (`modes`). The input must carry
+no differential signal from reset until ready rises.
 
 | Pin | Direction | Function |
 |---|---|---|
 | inp, inn | in | input, 0.9 V common mode from the source |
 | loadp, loadn | out | to the 100 ohm differential load, through the on-chip 50 ohm resistors |
 | ibias | in | 100 uA bias current into the chip |
-| clk | in | 50 MHz calibration clock |
+| clk | in | 50 MHz clock of the logic, running in power-down too |
 | gain0, gain1 | in | gain setting (0, 4, 8, 12 dB), applied once ready is high |
-| ready | out | calibration done |
+| pd | in | power-down, high = down; a logic level with no pull of its own, to be driven low in operation |
+| cal_req | in | a rising edge asks for new searches once ready is high |
+| ready | out | both searches done, pd low and the wake over |
+| tune0 to tune5 | out | bank code for the bandpass section, tune5 the MSB |
 | vdd, vss | supply | 1.62 to 1.98 V |
+
+Power-down. On pd's rising edge (synchronised by two flops) the logic masks the detector's
+bias-good leg and one clock later cuts the bias: vbn and the gain nodes go to vss, the load
+gates and the bias pin to vdd, so every analog current stops. The logic keeps its codes. When
+pd falls the bias returns, the mask is held 36 clocks (720 ns) while vbn recovers, and ready
+rises 44 clocks after the bias returns, without a new search. pd during a search aborts it, and
+both searches run again after the wake.
+
+Recalibration on request. A rising edge on cal_req with ready high reruns the offset search
+with the 0 dB tap forced and then the tuning; ready is low until both end. Requests during a
+search, in power-down or during the wake are ignored. The searches are needed because the
+codes drift: with the codes found at -40 C held at 85 C, f0 falls by @DRIFT@ (`recal`, slow).
+
+| Figure (project's rows) | typical | slow | slow_hot | fast | Limit | Bench |
+|---|---|---|---|---|---|---|
+@MODES_TABLE@
+
+The trim and tune codes survive a gain change and a pd pulse, are searched again on cal_req,
+and return to 100000 and are searched again after a power cycle or a supply dip below the
+detector's falling trip (1.07 to 1.20 V).
 
 ## Running it
 
