@@ -89,7 +89,7 @@ Power-up and calibration
 ------------------------
 
 A power-on detector holds the logic in reset until the supply has passed 1.36 to 1.49 V on a
-10 us ramp (``por_tran`` at the four corners, schematic) and the bias current is present. It
+10 us ramp (``por_tran`` at the four corners, schematic, run outside CI) and the bias current is present. It
 compares a 7.3 Mohm divider with a reference of its own, so it keeps watching the supply on
 0.8 to 1.5 uA (``pd_current``) whether or not the chip is powered down. The logic then waits
 256 clocks (5.12 us), which outlasts the rest of a 10 us supply ramp, so both searches run at

@@ -210,7 +210,7 @@ n-well to substrate 565.08 um2 and 99.58 um.
 ## Power-up and modes
 
 The power-on detector holds the logic in reset until the supply passes 1.36 to 1.49 V on a
-10 us ramp (`por_tran`, four corners, schematic) and the bias current is present. It compares a
+10 us ramp (`por_tran` at the four corners, schematic, run outside CI) and the bias current is present. It compares a
 7.3 Mohm divider with a reference of its own, so it watches the supply on 0.8 to 1.5 uA, also
 in power-down. The logic then waits 256 clocks (5.12 us at 50 MHz), which outlasts a supply
 ramp of up to 10 us from 0 V, so both searches run at the final supply.
