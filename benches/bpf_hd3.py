@@ -18,14 +18,7 @@ WINDOW_S = (400e-9, 600e-9)
 
 def level_of(log_text):
     """The level line that the deck prints, in mVppd."""
-    values = [line.split("=", 1)[1] for line in log_text.splitlines()
-              if line.strip().startswith("level_mvppd")]
-    if len(values) != 1:
-        raise bpf_tune.TuneError(f"{len(values)} level lines in the tone run's log, not one")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise bpf_tune.TuneError(f"level line not a number: {values[0].strip()}") from None
+    return bpf_tune.printed(log_text, ["level_mvppd"])["level_mvppd"]
 
 
 def main():

@@ -188,6 +188,27 @@ def find_code(env):
     return code, figures, order, results
 
 
+def printed(log_text, names):
+    """Each named figure of a run's log, printed exactly once as 'name = number'."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (\S+)\s*$", log_text, re.M)
+        if len(found) != 1:
+            raise TuneError(f"{len(found)} lines '{name} = ...' in the log, not one")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise TuneError(f"{name} is not a number: {found[0]}") from None
+    return values
+
+
+def bank_code(value, name):
+    """A figure that must be a 6-bit code, as an int."""
+    if value != int(value) or not 0 <= value <= (1 << BITS) - 1:
+        raise TuneError(f"{name} {value} is not a 6-bit code")
+    return int(value)
+
+
 def drift_figures(f0_cold_mhz, f0_hot_mhz):
     """f0 at 85 C against f0 at -40 C, the code held, in percent."""
     if f0_cold_mhz <= 0 or f0_hot_mhz <= 0:

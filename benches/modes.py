@@ -6,7 +6,6 @@ for 2 us and wakes. The bank code read before pd goes to the bandpass section's 
 f0, and the tune search finds its own code for comparison.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -22,19 +21,9 @@ PD_FIGURES = ("pd_first_ready_us", "pd_ready_us", "pd_rst_min_v", "pd_supply_ua"
 
 
 def chip_figures(log_text):
-    """The figures that the chip deck printed, each exactly once, and the bank code among them."""
-    values = {}
-    for name in PD_FIGURES:
-        found = re.findall(rf"^{name} = (\S+)\s*$", log_text, re.M)
-        if len(found) != 1:
-            raise bpf_tune.TuneError(f"{len(found)} lines '{name} = ...' in the chip run's log, not one")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise bpf_tune.TuneError(f"{name} is not a number: {found[0]}") from None
-    code = values["pd_tune_code"]
-    if code != int(code) or not 0 <= code <= TOP:
-        raise bpf_tune.TuneError(f"pd_tune_code {code} is not a code of the bank")
+    """The figures that the chip deck printed, each exactly once, the bank code among them."""
+    values = bpf_tune.printed(log_text, PD_FIGURES)
+    bpf_tune.bank_code(values["pd_tune_code"], "pd_tune_code")
     return values
 
 

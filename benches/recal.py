@@ -6,7 +6,6 @@ powers up at -40 C; at 85 C the cold trim code sets the offset and the cold tune
 (drift); then the chip powers up at 85 C and a rising edge on cal_req reruns both searches.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -21,35 +20,15 @@ COLD_C, HOT_C = -40, 85
 CHIP_FIGURES = ("recal_run_offset_mv", "recal_run_trim_code", "recal_run_tune_code")
 
 
-def printed(log_text, names):
-    """Each named figure of a run's log, exactly once."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (\S+)\s*$", log_text, re.M)
-        if len(found) != 1:
-            raise bpf_tune.TuneError(f"{len(found)} lines '{name} = ...' in the log, not one")
-        try:
-            values[name] = float(found[0])
-        except ValueError:
-            raise bpf_tune.TuneError(f"{name} is not a number: {found[0]}") from None
-    return values
-
-
-def code_of(value, name):
-    if value != int(value) or not 0 <= value <= 63:
-        raise bpf_tune.TuneError(f"{name} {value} is not a 6-bit code")
-    return int(value)
-
-
 def f0_error_pct(f0_mhz):
     return abs(f0_mhz * 1e6 / bpf_tune.TARGET_HZ - 1) * 100
 
 
 def chip_run(env, request, temp_c, folder):
     directory = bpf_tune.run_deck(env, CHIP.read_text(), request, folder, temp_c, name="request")
-    values = printed((directory / "run.log").read_text(errors="replace"), CHIP_FIGURES)
-    return (values["recal_run_offset_mv"], code_of(values["recal_run_trim_code"], "trim code"),
-            code_of(values["recal_run_tune_code"], "tune code"))
+    values = bpf_tune.printed((directory / "run.log").read_text(errors="replace"), CHIP_FIGURES)
+    return (values["recal_run_offset_mv"], bpf_tune.bank_code(values["recal_run_trim_code"], "trim code"),
+            bpf_tune.bank_code(values["recal_run_tune_code"], "tune code"))
 
 
 def main():
@@ -63,7 +42,7 @@ def main():
 
     # both codes held at 85 C
     held = bpf_tune.run_deck(env, HELD.read_text(), cold_trim, "held_hot", HOT_C)
-    held_offset = printed((held / "run.log").read_text(errors="replace"), ["recal_held_offset_mv"])
+    held_offset = bpf_tune.printed((held / "run.log").read_text(errors="replace"), ["recal_held_offset_mv"])
     held_f0 = bpf_tune.simulate(env, cold_tune, HOT_C)["bpf_f0_mhz"]
     print(f"recal_held_offset_mv = {held_offset['recal_held_offset_mv']:.4f}")
     print(f"recal_held_f0_mhz = {held_f0:.4f}")

@@ -56,15 +56,15 @@ def test_self_tune_figures_known_answer_and_sign():
 
 def test_recal_reads_figures_and_codes():
     text = "recal_run_offset_mv = 0.1155\nrecal_run_trim_code = 31\nrecal_run_tune_code = 4\n"
-    values = recal.printed(text, recal.CHIP_FIGURES)
+    values = bpf_tune.printed(text, recal.CHIP_FIGURES)
     assert values["recal_run_tune_code"] == 4
-    assert recal.code_of(values["recal_run_trim_code"], "trim code") == 31
+    assert bpf_tune.bank_code(values["recal_run_trim_code"], "trim code") == 31
     with pytest.raises(bpf_tune.TuneError):
-        recal.printed(text.replace("recal_run_tune_code = 4\n", ""), recal.CHIP_FIGURES)
+        bpf_tune.printed(text.replace("recal_run_tune_code = 4\n", ""), recal.CHIP_FIGURES)
     with pytest.raises(bpf_tune.TuneError):
-        recal.printed(text + "recal_run_offset_mv = 0.2\n", recal.CHIP_FIGURES)
+        bpf_tune.printed(text + "recal_run_offset_mv = 0.2\n", recal.CHIP_FIGURES)
     with pytest.raises(bpf_tune.TuneError):
-        recal.code_of(64.0, "tune code")
+        bpf_tune.bank_code(64.0, "tune code")
     assert recal.f0_error_pct(19.4) == pytest.approx(3.0)
     assert recal.f0_error_pct(20.6) == pytest.approx(3.0)
 
