@@ -291,14 +291,15 @@ run through the crossings configuration, for example
 `signoff sim crossings/pindra_crossings.toml por_tran --corner slow`.
 
 CI (`.ci/run`) installs what the project uses, builds the logic and the layout from source,
-runs the pytest tests and `make signoff`. On a clean clone of commit caf67c7 with an empty HOME
-on this 8-core machine, with the locked limits beside it, `.ci/run` took 23 min 25 s of wall
-time and 104 CPU minutes, inside the 30 minutes aimed at and the 120 CPU minutes allowed. Every
-drawn block's configuration passed, and every row of `signoff/pindra.toml` passed (51 of 51
-items). Five of the six planted faults were caught. The uncrossed R3 read Q 0.48 at typical and
-fast, but gave no value at slow and slow_hot, so signoff counted it as not caught and that run
-ended `SIGNOFF FAIL`. The fault now stands in `signoff/pending`, with the rows of the project
-that are not met or not built.
+runs the pytest tests and `make signoff`. On a clean clone of commit a19fc14 with an empty HOME
+on this 8-core machine, with the locked limits beside it, `.ci/run` took 25 min 30 s of wall
+time and 113 CPU minutes, inside the 30 minutes aimed at and the 120 CPU minutes allowed, and
+exited 0. Every drawn block's configuration passed, and every row of `signoff/pindra.toml`
+passed (51 of 51 items). Five of the six planted faults were caught. The uncrossed R3 reads
+Q 0.48 at typical and fast but gives no value at slow and slow_hot, so signoff does not count it
+as caught; it stands in `signoff/pending`, and the last line is `SIGNOFF OPEN`. The figures in
+this README and the datasheet come from the clean-clone run of caf67c7, whose circuits are the
+same.
 
 ## Documents
 
