@@ -5,22 +5,22 @@ PYTHON ?= python3
 CONFIG := signoff/pindra.toml
 
 .DEFAULT_GOAL := typical
-include mk/logic.mk mk/layout.mk mk/crossings.mk mk/verify.mk mk/trends.mk
+include mk/python.mk mk/logic.mk mk/layout.mk mk/crossings.mk mk/verify.mk mk/trends.mk
 
 .PHONY: typical test pytest signoff gmid plots datasheet clean
 
-typical: cosim extract
+typical: pydeps cosim extract
 	$(SIGNOFF) sim $(CONFIG) cal --corner typical --samples 0
 	$(SIGNOFF) sim $(CONFIG) ac --corner typical
 	$(SIGNOFF) sim $(CONFIG) hd3 --corner typical
 
-test: cosim layout pytest signoff
+test: pydeps cosim layout pytest signoff
 
-pytest:
+pytest: pydeps
 	$(PYTHON) -m pytest -q tests
 
 # each drawn block on its own, then the whole driver with those blocks extracted
-signoff: cosim extract
+signoff: pydeps cosim extract
 	status=0; \
 	for config in $(DRAWN_BUILT:%=signoff/%.toml) $(CONFIG); do $(SIGNOFF) run $$config || status=1; done; \
 	exit $$status
@@ -29,7 +29,7 @@ gmid:
 	$(PYTHON) scripts/gmid.py
 
 # needs matplotlib; the calibration and offset plots read the whole run that `make signoff` leaves
-plots: cosim extract
+plots: pydeps cosim extract
 	$(SIGNOFF) sim $(CONFIG) ac --corner typical,slow,slow_hot,fast
 	$(SIGNOFF) sim $(CONFIG) loop --corner typical,slow,slow_hot,fast
 	$(SIGNOFF) sim $(CONFIG) hd3 --corner typical,slow,slow_hot,fast

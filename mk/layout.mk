@@ -11,7 +11,7 @@ LAYOUT_GDS := $(DRAWN_BUILT:%=build/gds/%.gds)
 layout: $(LAYOUT_GDS)
 
 # each script takes its device sizes from the block's schematic
-build/gds/%.gds: layout/%.py layout/draw.py spice/%.spice
+build/gds/%.gds: layout/%.py layout/draw.py spice/%.spice | $(PYDEPS)
 	$(LAYOUT_PYTHON) layout/$*.py $@
 
 # needs the klayout module, which $(PYTHON_EXE) has
