@@ -25,7 +25,7 @@ rs3 0 sel3 100
 
 * the assembly of pindra_analog, opened between the feedback network and the pair's gates
 xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n pd bias_mask
-+ toff toff toff toff toff toff toff toff toff toff tcmp
++ toff toff toff toff toff toff toff toff toff toff tcmp sok
 + sumfp sumfn sumap suman outp outn outp outn vdd 0 pindra_assembly
 
 * powered up, the detector's bias leg watched, the tuning replica idle

@@ -1,8 +1,10 @@
-// Calibration and mode logic of the Pindra driver. After reset we wait for the supply and bias
-// to settle, trim the offset with a 6-bit SAR on the DAC (0 dB tap forced, summing nodes shorted),
-// then tune the bandpass section's banks with two 6-bit SAR passes on a replica, the second with
-// the replica comparator's inputs swapped, and keep the rounded mean. The pd pin powers the analog
-// core down and back up around the codes, and a rising edge on cal_req reruns both searches.
+// Calibration and mode logic of the Pindra driver. After reset we wait for the bias to settle
+// and for the detector's supply-good level, trim the offset with a 6-bit SAR on the DAC (0 dB tap
+// forced, summing nodes shorted), then tune the bandpass section's banks with two 6-bit SAR passes
+// on a replica, the second with the replica comparator's inputs swapped, and keep the rounded
+// mean. A sag below the supply-good level drops ready and both searches run again once the supply
+// is back. The pd pin powers the analog core down and back up around the codes, and a rising edge
+// on cal_req reruns both searches.
 module pindra_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -11,6 +13,7 @@ module pindra_ctrl (
   input  logic       pd,
   input  logic       cal_req,
   input  logic       tcmp,
+  input  logic       supply_ok,
   output logic [5:0] trim,
   output logic       cal,
   output logic       cmp_en,
@@ -25,9 +28,12 @@ module pindra_ctrl (
   output logic       tcmp_en
 );
 
-  // The detector can trip at 1.3 V on the slowest supported ramp (0 to 1.98 V in 10 us),
-  // which leaves 3.4 us of ramp after reset is released. 256 clocks at 50 MHz is 5.12 us.
+  // The wait lets vbn, the common-mode loop and the replica's mirror settle after reset. The
+  // searches then wait for supply_ok, which a board ramp can reach long after.
   localparam int POWER_UP_CLOCKS = 256;
+  // supply_ok must hold this long before a search starts, so a supply that hovers at the level
+  // never starts one, and the core settles at the new supply first
+  localparam int SUPPLY_CLOCKS   = 16;
   localparam int SETTLE_CLOCKS   = 4;
   localparam int BIT_CLOCKS      = 4;
   localparam int COUNT_BITS      = $clog2(POWER_UP_CLOCKS);
@@ -50,8 +56,9 @@ module pindra_ctrl (
   localparam logic [5:0] MID_CODE = 6'b100000;
   localparam logic [2:0] MSB      = 3'd5;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     POWER_UP,
+    SUPPLY,
     SETTLE,
     SEARCH,
     TUNE,
@@ -68,6 +75,9 @@ module pindra_ctrl (
   logic                    reset_n;
   logic [5:0]              decided;
   logic [1:0]              pd_sync;
+  logic [1:0]              supply_sync;
+  logic                    supply_good;
+  logic                    searching;
   logic [2:0]              request_sync;
   logic                    powered_down;
   logic                    request;
@@ -91,14 +101,21 @@ module pindra_ctrl (
     if (!reset_n) begin
       pd_sync      <= 2'b00;
       request_sync <= 3'b000;
+      supply_sync  <= 2'b00;
     end else begin
       pd_sync      <= {pd_sync[0], pd};
       request_sync <= {request_sync[1:0], cal_req};
+      supply_sync  <= {supply_sync[0], supply_ok};
     end
   end
 
   assign powered_down = pd_sync[1];
   assign request      = request_sync[1] && !request_sync[2];
+  assign supply_good  = supply_sync[1];
+
+  // states whose codes a sag below the supply-good level spoils
+  assign searching = state == SETTLE || state == SEARCH || state == TUNE || state == MEAN ||
+                     state == DONE;
 
   // current bit decided, next bit set
   always_comb begin
@@ -141,10 +158,23 @@ module pindra_ctrl (
       case (state)
         POWER_UP: begin
           if (count == COUNT_BITS'(POWER_UP_CLOCKS - 1)) begin
-            state  <= SETTLE;
+            state  <= SUPPLY;
             count  <= '0;
-            cal    <= 1'b1;
             waited <= 1'b1;
+          end else begin
+            count <= count + 1'b1;
+          end
+        end
+
+        SUPPLY: begin
+          if (!supply_good) begin
+            count <= '0;
+          end else if (count == COUNT_BITS'(SUPPLY_CLOCKS - 1)) begin
+            state     <= SETTLE;
+            count     <= '0;
+            bit_index <= MSB;
+            trim      <= MID_CODE;
+            cal       <= 1'b1;
           end else begin
             count <= count + 1'b1;
           end
@@ -233,6 +263,8 @@ module pindra_ctrl (
 
         // pd_bias is held for at least one clock, however short the pulse on pd
         SLEEP: begin
+          if (!supply_good) codes_valid <= 1'b0;
+
           if (!pd_bias) begin
             pd_bias <= 1'b1;
           end else if (!powered_down) begin
@@ -242,7 +274,9 @@ module pindra_ctrl (
           end
         end
 
+        // A sag here only spoils the codes, because the mask must run its course.
         WAKE: begin
+          if (!supply_good) codes_valid <= 1'b0;
           if (count == COUNT_BITS'(MASK_CLOCKS - 1)) bias_mask <= 1'b0;
 
           if (count == COUNT_BITS'(WAKE_CLOCKS - 1)) begin
@@ -251,10 +285,7 @@ module pindra_ctrl (
               state <= DONE;
               ready <= 1'b1;
             end else if (waited) begin
-              state     <= SETTLE;
-              bit_index <= MSB;
-              trim      <= MID_CODE;
-              cal       <= 1'b1;
+              state <= SUPPLY;
             end else begin
               state <= POWER_UP;
             end
@@ -265,6 +296,20 @@ module pindra_ctrl (
 
         default: state <= POWER_UP;
       endcase
+
+      // A sag below the supply-good level ends a search or the done state. The codes stay at
+      // the pins until the searches run again.
+      if (searching && !supply_good) begin
+        state       <= SUPPLY;
+        count       <= '0;
+        cal         <= 1'b0;
+        ready       <= 1'b0;
+        codes_valid <= 1'b0;
+        tune_reset  <= 1'b0;
+        tune_charge <= 1'b0;
+        tune_swap   <= 1'b0;
+        tcmp_en     <= 1'b0;
+      end
 
       // Power-down entry overrides every state. The mask rises here and pd_bias a clock later,
       // so the detector never sees vbn fall. An interrupted search starts again after wake.

@@ -1,6 +1,6 @@
 // Packs pindra_ctrl into one input and one output vector for d_cosim, because vlnggen reorders ports.
 module pindra_ctrl_cosim (
-  input  logic [7:0]  pins_in,   // {tcmp, cal_req, pd, gain[1:0], cmp, rst_n, clk}
+  input  logic [8:0]  pins_in,   // {supply_ok, tcmp, cal_req, pd, gain[1:0], cmp, rst_n, clk}
   output logic [24:0] pins_out   // {tcmp_en, tune_swap, tune_charge, tune_reset, bias_mask, pd_bias,
                                  //  tune[5:0], ready, sel[3:0], cmp_en, cal, trim[5:0]}
 );
@@ -13,6 +13,7 @@ module pindra_ctrl_cosim (
     .pd          (pins_in[5]),
     .cal_req     (pins_in[6]),
     .tcmp        (pins_in[7]),
+    .supply_ok   (pins_in[8]),
     .trim        (pins_out[5:0]),
     .cal         (pins_out[6]),
     .cmp_en      (pins_out[7]),

@@ -19,14 +19,14 @@
 
 xanalog inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n
 + pd_bias bias_mask tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp
-+ vdd vss pindra_analog
++ supply_ok vdd vss pindra_analog
 
 * logic inputs
-ain [clk q rst_n gain0 gain1 pd cal_req tcmp]
-+ [d_clk d_q d_rst_n d_gain0 d_gain1 d_pd d_cal_req d_tcmp] pindra_logic_in
+ain [clk q rst_n gain0 gain1 pd cal_req tcmp supply_ok]
++ [d_clk d_q d_rst_n d_gain0 d_gain1 d_pd d_cal_req d_tcmp d_supply_ok] pindra_logic_in
 
 * calibration logic, pins in the order of the wrapper's vectors, MSB first
-alogic [d_tcmp d_cal_req d_pd d_gain1 d_gain0 d_q d_rst_n d_clk]
+alogic [d_supply_ok d_tcmp d_cal_req d_pd d_gain1 d_gain0 d_q d_rst_n d_clk]
 + [d_tcmp_en d_tune_swap d_tune_charge d_tune_reset d_bias_mask d_pd_bias
 + d_u5 d_u4 d_u3 d_u2 d_u1 d_u0
 + d_ready d_sel3 d_sel2 d_sel1 d_sel0 d_cmp_en d_cal d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]

@@ -7,7 +7,7 @@
 * pindra_analog joins them. The loop benches open one pair and keep the other joined.
 .subckt pindra_assembly inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n
 + pd bias_mask tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp
-+ sumfp sumfn sumap suman foutp foutn outp outn vdd vss
++ supply_ok sumfp sumfn sumap suman foutp foutn outp outn vdd vss
 
 xbias inp inn ibias pd vbn vcmref vdd vss pindra_bias
 xfbnet inp inn sumfp sumfn outp outn sel0 sel1 sel2 sel3 cal vdd vss pindra_fbnet
@@ -15,7 +15,7 @@ xamp sumap suman xp xn foutp foutn vcmfb vbn sel0 sel1 sel2 vdd vss pindra_amp
 xcmfb outp outn vcmref vcmfb vbn vdd vss pindra_cmfb
 xtrim xp xn t0 t1 t2 t3 t4 t5 cal vbn vdd vss pindra_trim
 xcomp outp outn clk cmp_en q vdd vss pindra_comp
-xpor vbn bias_mask rst_n vdd vss pindra_por
+xpor vbn bias_mask rst_n supply_ok vdd vss pindra_por
 
 * power-down clamps on the gain nodes and the load gates
 xpd pd xp xn vcmfb vdd vss pindra_pd
@@ -37,8 +37,8 @@ cwln loadn vss 50f
 .ends pindra_assembly
 
 .subckt pindra_analog inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n
-+ pd bias_mask tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp vdd vss
++ pd bias_mask tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp supply_ok vdd vss
 xasm inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n pd bias_mask
 + tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp
-+ sump sumn sump sumn outp outn outp outn vdd vss pindra_assembly
++ supply_ok sump sumn sump sumn outp outn outp outn vdd vss pindra_assembly
 .ends pindra_analog

@@ -17,11 +17,12 @@ module pindra_ctrl_reset_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // One copy sees x on every input before reset, the other sees them toggle.
-  // Neither has an initial value anywhere. After reset the first copy keeps pd low, so it
-  // runs through both searches, and the second sees pd now and then.
-  logic       rst_unknown, cmp_unknown, pd_unknown, request_unknown, tcmp_unknown;
+  // Neither has an initial value anywhere. After reset the first copy keeps pd low and the
+  // supply good, so it runs through both searches, and the second sees pd and sags now and then.
+  logic       rst_unknown, cmp_unknown, pd_unknown, request_unknown, tcmp_unknown, supply_unknown;
   logic [1:0] gain_unknown;
   logic       rst_toggling, cmp_toggling, pd_toggling, request_toggling, tcmp_toggling;
+  logic       supply_toggling;
   logic [1:0] gain_toggling;
 
   wire [1:0][5:0] trim, tune;
@@ -31,7 +32,7 @@ module pindra_ctrl_reset_tb;
 
   pindra_ctrl from_unknown (
     .clk(clk), .rst_n(rst_unknown), .cmp(cmp_unknown), .gain(gain_unknown),
-    .pd(pd_unknown), .cal_req(request_unknown), .tcmp(tcmp_unknown),
+    .pd(pd_unknown), .cal_req(request_unknown), .tcmp(tcmp_unknown), .supply_ok(supply_unknown),
     .trim(trim[0]), .cal(cal[0]), .cmp_en(cmp_en[0]), .sel(sel[0]), .ready(ready[0]),
     .tune(tune[0]), .pd_bias(pd_bias[0]), .bias_mask(bias_mask[0]), .tune_reset(tune_reset[0]),
     .tune_charge(tune_charge[0]), .tune_swap(tune_swap[0]), .tcmp_en(tcmp_en[0])
@@ -39,7 +40,7 @@ module pindra_ctrl_reset_tb;
 
   pindra_ctrl from_toggling (
     .clk(clk), .rst_n(rst_toggling), .cmp(cmp_toggling), .gain(gain_toggling),
-    .pd(pd_toggling), .cal_req(request_toggling), .tcmp(tcmp_toggling),
+    .pd(pd_toggling), .cal_req(request_toggling), .tcmp(tcmp_toggling), .supply_ok(supply_toggling),
     .trim(trim[1]), .cal(cal[1]), .cmp_en(cmp_en[1]), .sel(sel[1]), .ready(ready[1]),
     .tune(tune[1]), .pd_bias(pd_bias[1]), .bias_mask(bias_mask[1]), .tune_reset(tune_reset[1]),
     .tune_charge(tune_charge[1]), .tune_swap(tune_swap[1]), .tcmp_en(tcmp_en[1])
@@ -65,9 +66,12 @@ module pindra_ctrl_reset_tb;
       pd_unknown <= 1'b0;
       {cmp_toggling, gain_toggling, request_toggling, tcmp_toggling} <= 5'(next_random());
       pd_toggling <= next_random() % 32 == 0;
+      supply_unknown <= 1'b1;
+      supply_toggling <= next_random() % 64 != 0;
     end else begin
-      {cmp_unknown, gain_unknown, pd_unknown, request_unknown, tcmp_unknown} <= 7'bxxxxxxx;
-      {cmp_toggling, gain_toggling, pd_toggling, request_toggling, tcmp_toggling} <= 7'(next_random());
+      {cmp_unknown, gain_unknown, pd_unknown, request_unknown, tcmp_unknown, supply_unknown} <= 8'bxxxxxxxx;
+      {cmp_toggling, gain_toggling, pd_toggling, request_toggling, tcmp_toggling, supply_toggling} <=
+        8'(next_random());
     end
   end
 

@@ -22,6 +22,7 @@ module pindra_ctrl_tb;
   // sequence, in rising edges
   localparam int SYNC_EDGES      = 2;
   localparam int POWER_UP_EDGES  = 256;
+  localparam int SUPPLY_EDGES    = 16;
   localparam int SETTLE_EDGES    = 4;
   localparam int BIT_EDGES       = 4;
   localparam int SEARCH_EDGES    = SETTLE_EDGES + 6 * BIT_EDGES;
@@ -45,6 +46,7 @@ module pindra_ctrl_tb;
   logic       pd = 1'b0;
   logic       cal_req = 1'b0;
   logic       tcmp = 1'b0;
+  logic       supply_ok = 1'b1;
   wire  [5:0] trim, tune;
   wire        cal, cmp_en, ready;
   wire  [3:0] sel;
@@ -161,7 +163,7 @@ module pindra_ctrl_tb;
   typedef enum int {
     TRIM_SEQUENCE, TUNE_SEQUENCE, CAL_SEQUENCE, READY_SEQUENCE, TAP, BIAS_SEQUENCE,
     STROBE_SEQUENCE, OFFSET_CODE, TUNE_CODE, TUNE_TARGET, OFFSET_CANCEL, READY_AFTER_PD,
-    MASK_TIMING, QUIET_IN_PD, CODES_ACROSS_PD, RESTART, STUCK, COVERAGE, CHECKS
+    MASK_TIMING, QUIET_IN_PD, CODES_ACROSS_PD, RESTART, STUCK, COVERAGE, SEARCH_AT_LOW_SUPPLY, CHECKS
   } check_t;
 
   int    failures [CHECKS];
@@ -170,7 +172,7 @@ module pindra_ctrl_tb;
                                "final code", "final tune code", "tune within 1 of target",
                                "comparator offset cancelled", "ready after pd", "mask timing",
                                "analog off in pd", "codes across pd", "restart", "stuck",
-                               "steps covered"};
+                               "steps covered", "search below the supply-good level"};
 
   task automatic fail(input check_t check, input string detail);
     failures[check]++;
@@ -181,24 +183,27 @@ module pindra_ctrl_tb;
   // reference sequence
   // A cycle model written from the interface: it follows the pins through their own
   // synchronisers and predicts every output after each rising edge.
-  typedef enum int {M_RESET, M_WAIT, M_OFFSET, M_TUNING, M_READY, M_SLEEP, M_WAKE} mode_t;
+  typedef enum int {M_RESET, M_WAIT, M_OFFSET, M_TUNING, M_READY, M_SLEEP, M_WAKE, M_SUPPLY} mode_t;
 
   mode_t      mode = M_RESET;
   int         step = 0;
   int         reset_edges = 0;
   logic [1:0] pd_seen = '0;
   logic [2:0] request_seen = '0;
+  logic [1:0] supply_seen = '0;
+  int         supply_count = 0;
   logic       waited = 1'b0, valid = 1'b0;
   logic [5:0] want_trim, want_tune, first_pass;
   logic       want_cal, want_ready, want_mask, want_pd_bias;
   logic       want_reset, want_charge, want_swap, want_tcmp_en;
   int         bit_index;
-  int         calibrations = 0, tunings = 0, sleeps = 0, requests = 0, releases = 0;
+  int         calibrations = 0, tunings = 0, sleeps = 0, requests = 0, releases = 0, sags = 0;
 
-  // coverage: the mode and step at which pd acted, and at which a request was ignored
-  localparam int MODES = 7;
+  // coverage: the mode and step at which pd or a sag acted, and at which a request was ignored
+  localparam int MODES = 8;
   bit pd_hits      [MODES][POWER_UP_EDGES + 1];
   bit request_hits [MODES][POWER_UP_EDGES + 1];
+  bit sag_hits     [MODES][POWER_UP_EDGES + 1];
 
   task automatic reset_model();
     mode = M_RESET;
@@ -206,6 +211,8 @@ module pindra_ctrl_tb;
     reset_edges = 0;
     pd_seen = '0;
     request_seen = '0;
+    supply_seen = '0;
+    supply_count = 0;
     waited = 1'b0;
     valid = 1'b0;
     want_trim = MID_CODE;
@@ -271,9 +278,15 @@ module pindra_ctrl_tb;
       fail(OFFSET_CANCEL, $sformatf("target %0d, offset %.4f: code %0d", tune_target, tune_offset, tune));
   endtask
 
-  task automatic advance_model(input logic pd_pin, input logic request_pin, input logic cmp_now,
-                               input logic tcmp_now);
-    logic  pd_now, request_now, decision;
+  task automatic wait_for_supply();
+    mode = M_SUPPLY;
+    step = 0;
+    supply_count = 0;
+  endtask
+
+  task automatic advance_model(input logic pd_pin, input logic request_pin, input logic supply_pin,
+                               input logic cmp_now, input logic tcmp_now);
+    logic  pd_now, request_now, supply_now, decision, valid_before;
     mode_t previous;
 
     // the synchronised reset lets the sequencer run from the third edge
@@ -288,19 +301,29 @@ module pindra_ctrl_tb;
 
     pd_now       = pd_seen[1];
     request_now  = request_seen[1] && !request_seen[2];
+    supply_now   = supply_seen[1];
     pd_seen      = {pd_seen[0], pd_pin};
     request_seen = {request_seen[1:0], request_pin};
+    supply_seen  = {supply_seen[0], supply_pin};
     step++;
     previous = mode;
+    valid_before = valid;
     if (step <= POWER_UP_EDGES) begin
       if (pd_now) pd_hits[previous][step] = 1'b1;
+      if (!supply_now && !pd_now) sag_hits[previous][step] = 1'b1;
       if (request_now && !pd_now && previous != M_READY) request_hits[previous][step] = 1'b1;
     end
 
     case (mode)
       M_WAIT: if (step == POWER_UP_EDGES) begin
         waited = 1'b1;
-        start_search();
+        wait_for_supply();
+      end
+
+      M_SUPPLY: begin
+        if (!supply_now)                            supply_count = 0;
+        else if (supply_count == SUPPLY_EDGES - 1) start_search();
+        else                                        supply_count++;
       end
 
       M_OFFSET: begin
@@ -363,6 +386,7 @@ module pindra_ctrl_tb;
       end
 
       M_SLEEP: begin
+        if (!supply_now) valid = 1'b0;
         if (step == 1) begin
           want_pd_bias = 1'b1;
         end else if (!pd_now) begin
@@ -373,14 +397,15 @@ module pindra_ctrl_tb;
       end
 
       M_WAKE: begin
+        if (!supply_now) valid = 1'b0;
         if (step == MASK_EDGES) want_mask = 1'b0;
         if (step == WAKE_EDGES) begin
-          if (valid) begin
+          if (valid_before) begin
             mode = M_READY;
             step = 0;
             want_ready = 1'b1;
           end else if (waited) begin
-            start_search();
+            wait_for_supply();
           end else begin
             mode = M_WAIT;
             step = 0;
@@ -390,6 +415,19 @@ module pindra_ctrl_tb;
 
       default: ;
     endcase
+
+    // a sag ends a search or the ready state, and the searches wait for the supply again
+    if ((previous == M_OFFSET || previous == M_TUNING || previous == M_READY) && !supply_now) begin
+      sags++;
+      wait_for_supply();
+      want_cal = 1'b0;
+      want_ready = 1'b0;
+      valid = 1'b0;
+      want_reset = 1'b0;
+      want_charge = 1'b0;
+      want_swap = 1'b0;
+      want_tcmp_en = 1'b0;
+    end
 
     // power-down entry from any state but sleep
     if (pd_now && mode != M_SLEEP) begin
@@ -433,12 +471,13 @@ module pindra_ctrl_tb;
   endtask
 
   always @(posedge clk) begin
-    logic pd_pin, request_pin, cmp_now, tcmp_now;
+    logic pd_pin, request_pin, supply_pin, cmp_now, tcmp_now;
     pd_pin = pd;
     request_pin = cal_req;
+    supply_pin = supply_ok;
     cmp_now = cmp;
     tcmp_now = tcmp;
-    if (rst_n === 1'b1) advance_model(pd_pin, request_pin, cmp_now, tcmp_now);
+    if (rst_n === 1'b1) advance_model(pd_pin, request_pin, supply_pin, cmp_now, tcmp_now);
     #1;
     if (rst_n === 1'b1) compare_outputs();
   end
@@ -492,6 +531,24 @@ module pindra_ctrl_tb;
       fail(CODES_ACROSS_PD, $sformatf("trim %b tune %b, held %b %b", trim, tune, held_trim, held_tune));
   end
 
+  // A search may start only if the supply-good pin was high at the SUPPLY_EDGES rising edges
+  // before the last SYNC_EDGES, which is what the synchroniser has passed on.
+  logic [SYNC_EDGES + SUPPLY_EDGES - 1:0] supply_history = '0;
+
+  always @(posedge clk) supply_history = {supply_history, supply_ok === 1'b1};
+
+  // Sampled after the edge, because the logic's two assignments to cal in one edge can
+  // show the simulator a zero-width pulse.
+  logic cal_before = 1'b0;
+
+  always @(posedge clk) begin
+    #1;
+    if (rst_n === 1'b1 && cal === 1'b1 && cal_before !== 1'b1 && !(&supply_history[SYNC_EDGES +: SUPPLY_EDGES]))
+      fail(SEARCH_AT_LOW_SUPPLY, $sformatf("cal rose with the supply-good pin at %b in %s step %0d",
+                                           supply_history, mode.name(), step));
+    cal_before = cal;
+  end
+
   // A search interrupted by pd runs again, so the hold ends there.
   always @(posedge cal) holding = 1'b0;
 
@@ -517,13 +574,23 @@ module pindra_ctrl_tb;
     tune_offset = (uniform(0, 23) / 8.0 + 1.0 / 16.0) * (next_random() % 2 ? 1.0 : -1.0);
   endtask
 
-  typedef enum int {PD_PIN, REQUEST_PIN} pin_t;
+  typedef enum int {PD_PIN, REQUEST_PIN, SUPPLY_PIN} pin_t;
 
   // pins move off the clock edges, at a random point in the period
   task automatic set_pin(input pin_t pin, input logic value);
     #(uniform(0, 8));
-    if (pin == PD_PIN) pd = value;
-    else               cal_req = value;
+    case (pin)
+      PD_PIN:      pd = value;
+      REQUEST_PIN: cal_req = value;
+      default:     supply_ok = value;
+    endcase
+  endtask
+
+  // the supply below the supply-good level for a number of clocks
+  task automatic sag(input int clocks);
+    set_pin(SUPPLY_PIN, 1'b0);
+    repeat (clocks) next_edge();
+    set_pin(SUPPLY_PIN, 1'b1);
   endtask
 
   task automatic next_edge();
@@ -584,7 +651,7 @@ module pindra_ctrl_tb;
     int count;
     count = 0;
     for (int s = 1; s <= last; s++) begin
-      if (pin == "pd" ? pd_hits[covered][s] : request_hits[covered][s]) count++;
+      if (pin == "pd" ? pd_hits[covered][s] : pin == "sag" ? sag_hits[covered][s] : request_hits[covered][s]) count++;
       else fail(COVERAGE, $sformatf("%s never seen at step %0d of %s", pin, s, covered.name()));
     end
     $display("sar_bench: %s seen at %0d of %0d steps of %s", pin, count, last, covered.name());
@@ -712,6 +779,53 @@ module pindra_ctrl_tb;
     end
     wait_for(M_READY, -1);
 
+    // a sag at every step of a requested offset search and of the tuning
+    for (int s = 0; s <= SEARCH_EDGES + TUNING_EDGES; s++) begin
+      wait_for(M_READY, -1);
+      new_codes();
+      raise_request();
+      repeat (s) next_edge();
+      sag(uniform(1, 12));
+    end
+
+    // sags while ready, while down and at every step of the wake
+    repeat (16) begin
+      wait_for(M_READY, -1);
+      new_codes();
+      sag(uniform(1, 40));
+    end
+    for (int s = 1; s <= WAKE_EDGES; s++) begin
+      wait_for(M_READY, -1);
+      new_codes();
+      pulse(PD_PIN, uniform(2, 12));
+      repeat (s) next_edge();
+      sag(uniform(1, 6));
+    end
+
+    // a supply that hovers at the level: runs of good supply shorter than the count
+    repeat (8) begin
+      wait_for(M_READY, -1);
+      new_codes();
+      repeat (12) begin
+        sag(uniform(1, 4));
+        repeat (uniform(0, SUPPLY_EDGES - 4)) next_edge();
+      end
+    end
+
+    // power-up on a supply that stalls below the level long after the wait
+    wait_for(M_READY, -1);
+    @(negedge clk) rst_n = 1'b0;
+    supply_ok = 1'b0;
+    repeat (3) @(negedge clk);
+    new_codes();
+    rst_n = 1'b1;
+    releases++;
+    repeat (SYNC_EDGES + POWER_UP_EDGES + 600) next_edge();
+    if (ready !== 1'b0 || cal !== 1'b0)
+      fail(SEARCH_AT_LOW_SUPPLY, $sformatf("ready %b cal %b with the supply stalled", ready, cal));
+    set_pin(SUPPLY_PIN, 1'b1);
+    wait_for(M_READY, -1);
+
     // every step of each sequence must have seen pd, and of the searches and the wake a request
     check_coverage("pd", M_WAIT, POWER_UP_EDGES);
     check_coverage("pd", M_OFFSET, SEARCH_EDGES);
@@ -720,6 +834,9 @@ module pindra_ctrl_tb;
     check_coverage("request", M_OFFSET, SEARCH_EDGES);
     check_coverage("request", M_TUNING, TUNING_EDGES);
     check_coverage("request", M_WAKE, WAKE_EDGES);
+    check_coverage("sag", M_OFFSET, SEARCH_EDGES);
+    check_coverage("sag", M_TUNING, TUNING_EDGES);
+    check_coverage("sag", M_WAKE, WAKE_EDGES);
 
     $display("sar_bench: ready %.1f to %.1f ns after pd fell", ready_least, ready_most);
 
@@ -728,8 +845,8 @@ module pindra_ctrl_tb;
       $display("check %s: %0d failed", names[i], failures[i]);
       total += failures[i];
     end
-    $display("sar_bench: %0d calibrations, %0d tunings, %0d power-downs, %0d requests acted on, rst_n released %0d times, seed %0d",
-             calibrations, tunings, sleeps, requests, releases, SEED);
+    $display("sar_bench: %0d calibrations, %0d tunings, %0d power-downs, %0d requests acted on, %0d sags acted on, rst_n released %0d times, seed %0d",
+             calibrations, tunings, sleeps, requests, sags, releases, SEED);
     $display("failures = %0d", total);
     $finish(0);
   end

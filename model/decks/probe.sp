@@ -31,7 +31,7 @@ rsn cm inn 50
 * antiphase for the pair's admittance, or held while 1 mA goes into each gain node for its
 * admittance and for the follower's gain with its real load.
 xo inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n pd bias_mask
-+ toff toff toff toff toff toff toff toff toff toff tcmp
++ toff toff toff toff toff toff toff toff toff toff tcmp sok
 + sumfp sumfn sump sumn outp outn outp outn vdd 0 pindra_assembly
 
 * powered up, the detector's bias leg watched, the tuning replica idle

@@ -17,7 +17,7 @@ rsn cm inn 50
 * active: the bench current into its own bias block, detector unmasked
 ibr vr iref 100u
 xbr inp inn iref 0 vbnr vcmr vr 0 pindra_bias
-xpa vbnr 0 rsta va 0 pindra_por
+xpa vbnr 0 rsta oka va 0 pindra_por
 
 * power-down: bias_mask at 12 us, then pd at 12.5 us, through 1 kohm with 200 ps edges
 vmask maskd 0 pwl(0 0 12u 0 12.0002u {vdd})
@@ -26,7 +26,7 @@ vpd pdd 0 pwl(0 0 12.5u 0 12.5002u {vdd})
 rpd pdd pd 1k
 ibb vb ibias 100u
 xbb inp inn ibias pd vbn vcmref vb 0 pindra_bias
-xpp vbn mask rstp vp 0 pindra_por
+xpp vbn mask rstp okp vp 0 pindra_por
 
 * clamps with pd low, nodes at their operating points, for the load they add
 vdc vc 0 {vdd}

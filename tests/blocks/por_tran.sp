@@ -7,23 +7,23 @@ pindra_por supply ramps with and without the bias current
 vfast vf 0 pwl(0 0 200n {vdd})
 ibf 0 vbf 100u
 xbf vbf vbf 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xfast vbf 0 rf vf 0 pindra_por
+xfast vbf 0 rf okf vf 0 pindra_por
 
 * 10 us ramp to 1.1 vdd, then down to 0.8 V for the falling trip
 vslow vs 0 pwl(0 0 10u {1.1*vdd} 12u {1.1*vdd} 24u 0.8)
 ibs 0 vbs 100u
 xbs vbs vbs 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xslow vbs 0 rs vs 0 pindra_por
+xslow vbs 0 rs oks vs 0 pindra_por
 
 * 10 us ramp with the bench current missing
 vnone vn 0 pwl(0 0 10u {1.1*vdd})
 ibn 0 vbz 0
 xbn vbz vbz 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xnone vbz 0 rn vn 0 pindra_por
+xnone vbz 0 rn okn vn 0 pindra_por
 
 * 10 us ramp, no bench current, bias leg masked as in power-down
 vmask vm 0 pwl(0 0 10u {1.1*vdd})
-xmask 0 vm rm vm 0 pindra_por
+xmask 0 vm rm okm vm 0 pindra_por
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * Test scaffolding only: a pindra_analog whose outputs limit softly at +-vsat, never part of the design
 .subckt pindra_analog inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3
-+ q rst_n pd bias_mask tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp vdd vss
++ q rst_n pd bias_mask tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp supply_ok vdd vss
 rinp inp vss 1k
 rinn inn vss 1k
 rbias ibias vss 10k

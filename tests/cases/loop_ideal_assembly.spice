@@ -3,7 +3,7 @@
 * Common-mode path: the outputs' mean against 0.55 V, gmc into Rc Cc, a buffer into Rc2 Cc2.
 * Each output has 200 ohm of source resistance, so that an injected current divides.
 .subckt pindra_assembly inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n pd bias_mask
-+ tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp
++ tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp supply_ok
 + sumfp sumfn sumap suman foutp foutn outp outn vdd vss
 
 * feedback network

@@ -1,10 +1,11 @@
 * Test scaffolding only: a behavioural stand-in for pindra_analog, never part of the design
 .subckt pindra_analog inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3
-+ q rst_n pd bias_mask tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp vdd vss
++ q rst_n pd bias_mask tune0 tune1 tune2 tune3 tune4 tune5 tune_reset tune_charge tune_swap tcmp_en tcmp supply_ok vdd vss
 
-* power-on reset
+* power-on reset, supply good from the start
 rpor vdd rst_n 100k
 cpor rst_n vss 2p
+rok vdd supply_ok 100
 
 * pin loads
 rinp inp vss 10k
