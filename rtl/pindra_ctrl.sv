@@ -31,8 +31,9 @@ module pindra_ctrl (
   // The wait lets vbn, the common-mode loop and the replica's mirror settle after reset. The
   // searches then wait for supply_ok, which a board ramp can reach long after.
   localparam int POWER_UP_CLOCKS = 256;
-  // supply_ok must hold this long before a search starts, so a supply that hovers at the level
-  // never starts one, and the core settles at the new supply first
+  // supply_ok must have held this long before a search starts, so a supply that hovers at the
+  // level never starts one, and the core settles at the new supply first. The count runs
+  // through the power-up wait, so a fast ramp is not delayed by it.
   localparam int SUPPLY_CLOCKS   = 16;
   localparam int SETTLE_CLOCKS   = 4;
   localparam int BIT_CLOCKS      = 4;
@@ -77,6 +78,8 @@ module pindra_ctrl (
   logic [1:0]              pd_sync;
   logic [1:0]              supply_sync;
   logic                    supply_good;
+  logic [4:0]              supply_count;
+  logic                    supply_steady;
   logic                    searching;
   logic [2:0]              request_sync;
   logic                    powered_down;
@@ -112,6 +115,15 @@ module pindra_ctrl (
   assign powered_down = pd_sync[1];
   assign request      = request_sync[1] && !request_sync[2];
   assign supply_good  = supply_sync[1];
+
+  // clocks of good supply in a row
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)           supply_count <= '0;
+    else if (!supply_good)  supply_count <= '0;
+    else if (!supply_steady) supply_count <= supply_count + 1'b1;
+  end
+
+  assign supply_steady = supply_count == 5'(SUPPLY_CLOCKS);
 
   // states whose codes a sag below the supply-good level spoils
   assign searching = state == SETTLE || state == SEARCH || state == TUNE || state == MEAN ||
@@ -161,22 +173,22 @@ module pindra_ctrl (
             state  <= SUPPLY;
             count  <= '0;
             waited <= 1'b1;
+            if (supply_steady) begin
+              state <= SETTLE;
+              cal   <= 1'b1;
+            end
           end else begin
             count <= count + 1'b1;
           end
         end
 
         SUPPLY: begin
-          if (!supply_good) begin
-            count <= '0;
-          end else if (count == COUNT_BITS'(SUPPLY_CLOCKS - 1)) begin
+          if (supply_steady) begin
             state     <= SETTLE;
             count     <= '0;
             bit_index <= MSB;
             trim      <= MID_CODE;
             cal       <= 1'b1;
-          end else begin
-            count <= count + 1'b1;
           end
         end
 

@@ -281,12 +281,11 @@ module pindra_ctrl_tb;
   task automatic wait_for_supply();
     mode = M_SUPPLY;
     step = 0;
-    supply_count = 0;
   endtask
 
   task automatic advance_model(input logic pd_pin, input logic request_pin, input logic supply_pin,
                                input logic cmp_now, input logic tcmp_now);
-    logic  pd_now, request_now, supply_now, decision, valid_before;
+    logic  pd_now, request_now, supply_now, steady, decision, valid_before;
     mode_t previous;
 
     // the synchronised reset lets the sequencer run from the third edge
@@ -302,6 +301,9 @@ module pindra_ctrl_tb;
     pd_now       = pd_seen[1];
     request_now  = request_seen[1] && !request_seen[2];
     supply_now   = supply_seen[1];
+    steady       = supply_count == SUPPLY_EDGES;
+    if (!supply_now)  supply_count = 0;
+    else if (!steady) supply_count++;
     pd_seen      = {pd_seen[0], pd_pin};
     request_seen = {request_seen[1:0], request_pin};
     supply_seen  = {supply_seen[0], supply_pin};
@@ -317,14 +319,11 @@ module pindra_ctrl_tb;
     case (mode)
       M_WAIT: if (step == POWER_UP_EDGES) begin
         waited = 1'b1;
-        wait_for_supply();
+        if (steady) start_search();
+        else        wait_for_supply();
       end
 
-      M_SUPPLY: begin
-        if (!supply_now)                            supply_count = 0;
-        else if (supply_count == SUPPLY_EDGES - 1) start_search();
-        else                                        supply_count++;
-      end
+      M_SUPPLY: if (steady) start_search();
 
       M_OFFSET: begin
         if (step > SETTLE_EDGES && (step - SETTLE_EDGES) % BIT_EDGES == 0) begin
