@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/pindra.toml
 
 .DEFAULT_GOAL := typical
-include mk/python.mk mk/logic.mk mk/layout.mk mk/crossings.mk mk/verify.mk mk/trends.mk
+include mk/python.mk mk/logic.mk mk/layout.mk mk/crossings.mk mk/verify.mk mk/trends.mk mk/input_cm.mk
 
 .PHONY: typical test pytest signoff gmid plots datasheet clean
 

@@ -4,8 +4,10 @@ Pindra closed-loop AC response at the four gain settings
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
 
-* source: 50 ohm a side at 0.9 V common mode
-vcm cm 0 0.9
+* source: 50 ohm a side at the input common mode
+* vicm is swept by make input-cm with --at; CI keeps 0.9 V
+.param vicm = 0.9
+vcm cm 0 {vicm}
 vsp sp cm dc 0 ac 0.5
 vsn sn cm dc 0 ac -0.5
 rsp sp inp 50
@@ -51,6 +53,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save inp inn loadp loadn
+
+* input and output common modes at 0 dB
+op
+let vicm_mv = (v(inp) + v(inn)) / 2 * 1000
+let vocm_ac_mv = (v(loadp) + v(loadn)) / 2 * 1000
+echo "vicm_mv = $&vicm_mv"
+echo "vocm_ac_mv = $&vocm_ac_mv"
+
+* The loop counter must sit in the const plot: one made in the op plot is lost to each new ac plot.
+setplot const
 
 * one AC run a tap, with its figures kept in shell variables
 let k = 0

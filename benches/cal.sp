@@ -16,8 +16,10 @@ vg0 g0 0 pwl(0 {vdd} 9.0u {vdd} 9.0002u 0 10.0u 0 10.0002u {vdd} 10.3u {vdd} 10.
 rg1 g1 gain1 100
 rg0 g0 gain0 100
 
-* source: 50 ohm a side at 0.9 V, quiet through calibration, tone from 9.6 us
-vcm cm 0 0.9
+* source: 50 ohm a side at the input common mode, quiet through calibration, tone from 9.6 us
+* vicm is swept by make input-cm with --at; CI keeps 0.9 V
+.param vicm = 0.9
+vcm cm 0 {vicm}
 vsp sp cm sin(0 0.05 20e6 9.6u)
 vsn sn cm sin(0 -0.05 20e6 9.6u)
 rsp sp inp 50

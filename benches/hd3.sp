@@ -4,8 +4,10 @@ Pindra third harmonic at 20 MHz, 300 mVppd at the load, 0 dB
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
 
-* source: 50 ohm a side at 0.9 V common mode
-vcm cm 0 0.9
+* source: 50 ohm a side at the input common mode
+* vicm is swept by make input-cm with --at; CI keeps 0.9 V
+.param vicm = 0.9
+vcm cm 0 {vicm}
 * first guess for 300 mVppd at the load, set exactly below
 vsp sp cm dc 0 sin(0 0.17 20e6)
 vsn sn cm dc 0 sin(0 -0.17 20e6)
