@@ -22,4 +22,4 @@ input-cm: pydeps cosim extract
 	  echo "exit=$$?" >> $(INPUT_CM_DIR)/$$bench.out; \
 	done
 	$(PYTHON) scripts/input_cm.py $(INPUT_CM_DIR) --levels $(INPUT_CM_LEVELS) --corners $(INPUT_CM_CORNERS) \
-	  --config $(INPUT_CM_CONFIG) --csv doc/input_cm.csv
+	  --config $(INPUT_CM_CONFIG) --commit $$(git describe --always --dirty) --csv doc/input_cm.csv
