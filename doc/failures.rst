@@ -354,3 +354,33 @@ corner, and the drift read as the filter's finite-gain shift, a 3.8% spread of k
 the F1 budget (4.15% against 3%). With the same units and fixed part as the filter, the chip's
 code came within one of the search's at every corner (``self_tune``) and the budget closes at
 2.8%.
+
+Searches below the supply on a board ramp
+-----------------------------------------
+
+On a supply that rises at 10 mV/us after 1.3 V, the searches started 256 clocks after the
+detector released reset and ran at 1.39 to 1.47 V. At the slow corner (ss, -40 C) the trimmed
+offset then read +7.0 to +8.7 mV once the supply was final, with the code at 0. Two blocks leave
+their working region there. The comparator's pfet_01v8 pair at L 0.15 has too little Vsg with
+its inputs at 0.55 V: alone (``comp_decision``, schematic, ss, -40 C) it decided within 8.5 ns at
+1.55 V and not at all at 1.50 V and below, so every decision went one way. The driver's PMOS
+loads leave saturation as the supply falls, because the gain nodes sit at 0.55 V plus a follower
+Vgs of 0.67 V. A DC sweep of the calibration state gave an open-loop step of 4.0 mV per code at
+1.62 V, 2.3 mV at 1.50 V and 0.9 mV at 1.44 V. The pair is now pfet_01v8_lvt at L 0.5 (20 um
+fingers), which decides at 1 mV in 6.0 ns at 1.35 V (ss, -40 C, schematic), with an offset sigma
+of 1.5 mV against 1.4 mV before (``comp_offset``, 20 copies, typical). With that comparator and
+the supply held through the searches (4 samples, ss, -40 C), 1.40 V still left -9.7 to +0.9 mV,
+1.43 V -1.6 to +2.0 mV and 1.50 V -1.6 to +0.5 mV, so the searches now also wait for a
+supply-good level of the detector, 1.53 to 1.57 V at that corner.
+
+Supply-good level spread by the detector's mirror
+-------------------------------------------------
+
+The first supply-good comparator copied the reset comparator: a PMOS mirror at 1/2 um and the
+tap device at 0.5/20 um. Over 8 samples at ss and -40 C its level spread from 1.505 to 1.619 V,
+too close to 1.62 V above and to the 1.50 V that the calibration needs below. Stacking the NMOS
+devices in pairs did not narrow it, so the mirror dominated. A mirror at 4/8 um narrowed it to
+1.56 to 1.60 V but released reset at 1.2 V at that corner, because the start-up relies on the
+mirror's leakage. The mirror now runs at 1/8 um, in stronger inversion, which gives 1.53 to
+1.57 V with the reset level where it was (``supply_good``, 8 samples). The detector draws 0.35 uA
+more for the third branch: 1.86 uA at the fast corner against its 2 uA row (``pd_current``).
