@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tone figures (HD3, gain) from an ngspice transient record."""
+"""Tone figures (HD3, two-tone IMD3, gain) from an ngspice transient record."""
 
 import argparse
 import math
@@ -17,6 +17,9 @@ MIN_SAMPLES_PER_PERIOD = 16
 
 # A harmonic that reads exactly zero is shown 300 dB down instead of -inf.
 FLOOR_DB = -300.0
+
+# Both tones of a two-tone test are driven at one level, so a wider gap is a drive fault.
+TONE_BALANCE_DB = 1.0
 
 
 def print_quantum(token):
@@ -60,7 +63,7 @@ def column(names, data, name):
     return data[:, matches[0]]
 
 
-def coherent_samples(time, quanta, f0, highest_harmonic):
+def coherent_samples(time, quanta, f0, highest_harmonic, min_periods=MIN_PERIODS):
     """Number of samples and whole periods for a coherent DFT at f0.
 
     ngspice's linearize writes both ends of the record, so a record of whole
@@ -93,8 +96,8 @@ def coherent_samples(time, quanta, f0, highest_harmonic):
     else:
         raise RecordError(f"record spans {periods_closed:.4f} periods of f0, not a whole number")
 
-    if periods < MIN_PERIODS:
-        raise RecordError(f"record holds {periods} period(s) of f0, at least {MIN_PERIODS} needed")
+    if periods < min_periods:
+        raise RecordError(f"record holds {periods} period(s) of f0, at least {min_periods} needed")
     per_period = samples / (periods * highest_harmonic)
     if per_period < MIN_SAMPLES_PER_PERIOD:
         raise RecordError(f"{per_period:.1f} samples a period of harmonic {highest_harmonic}, "
@@ -121,7 +124,11 @@ def decibels(ratio):
     return max(20 * math.log10(ratio), FLOOR_DB) if ratio > 0 else FLOOR_DB
 
 
-def measure_hd3(path, f0, signal_name, start=None, stop=None):
+def figure_name(stem, label, unit):
+    return f"{stem}_{label}_{unit}" if label else f"{stem}_{unit}"
+
+
+def measure_hd3(path, f0, signal_name, start=None, stop=None, label=None):
     names, data, quanta = read_record(path)
     data, quanta = window(data, quanta, start, stop)
     signal = column(names, data, signal_name)
@@ -132,8 +139,65 @@ def measure_hd3(path, f0, signal_name, start=None, stop=None):
     check_fundamental(fundamental, signal, signal_name)
     third = harmonic_amplitude(signal, periods, 3)
     return {
-        "hd3_dbc": decibels(third / fundamental),
-        "fund_mvpp": 2 * fundamental * 1e3,
+        figure_name("hd3", label, "dbc"): decibels(third / fundamental),
+        figure_name("fund", label, "mvpp"): 2 * fundamental * 1e3,
+    }
+
+
+def tone_grid(f1, f2):
+    """Common frequency step of two tones and the index of each on it."""
+    low, high = sorted((f1, f2))
+    if low <= 0:
+        raise RecordError("tone frequencies must be positive")
+    if high == low:
+        raise RecordError("the two tones must differ in frequency")
+    if 2 * low - high <= 0:
+        raise RecordError(f"2 f1 - f2 is not above zero for tones at {low:.6g} and {high:.6g} Hz")
+    if low != round(low) or high != round(high):
+        raise RecordError("tone frequencies must be whole hertz")
+    step = math.gcd(round(low), round(high))
+    return step, round(low) // step, round(high) // step
+
+
+def measure_two_tone(path, f1, f2, signal_name, load_ohm, start=None, stop=None, label=None):
+    """IMD3 of the worse product and OIP3 into a differential load of load_ohm.
+
+    Each product is taken against the weaker tone. OIP3 is the weaker tone's power in
+    the load plus half its distance to the worse product.
+    """
+    if load_ohm <= 0:
+        raise RecordError("load must be positive")
+    step, low, high = tone_grid(f1, f2)
+
+    names, data, quanta = read_record(path)
+    data, quanta = window(data, quanta, start, stop)
+    signal = column(names, data, signal_name)
+    # One period of the tones' spacing holds whole periods of both tones and every product.
+    samples, periods = coherent_samples(data[:, 0], quanta, step, highest_harmonic=2 * high - low,
+                                        min_periods=1)
+    signal = signal[:samples]
+
+    tones = [harmonic_amplitude(signal, periods, index) for index in (low, high)]
+    swing = np.max(np.abs(signal - np.mean(signal)))
+    for index, amplitude in zip((low, high), tones):
+        if amplitude == 0 or amplitude <= 1e-8 * swing:
+            raise RecordError(f"no tone at {index * step / 1e6:.6g} MHz in {signal_name}")
+    balance = 20 * math.log10(tones[0] / tones[1])
+    if abs(balance) > TONE_BALANCE_DB:
+        raise RecordError(f"tones differ by {balance:.2f} dB, more than {TONE_BALANCE_DB} dB")
+
+    weaker = min(tones)
+    products = [harmonic_amplitude(signal, periods, 2 * low - high),
+                harmonic_amplitude(signal, periods, 2 * high - low)]
+    imd3 = max(decibels(product / weaker) for product in products)
+    if imd3 >= 0:
+        raise RecordError(f"a third-order product stands {imd3:.1f} dB above the tones; "
+                          f"the tones are not at {low * step / 1e6:.6g} and {high * step / 1e6:.6g} MHz")
+    tone_dbm = 10 * math.log10(weaker ** 2 / (2 * load_ohm) / 1e-3)
+    return {
+        figure_name("imd3", label, "dbc"): imd3,
+        figure_name("oip3", label, "dbm"): tone_dbm - imd3 / 2,
+        figure_name("tone", label, "dbm"): tone_dbm,
     }
 
 
@@ -163,6 +227,17 @@ def main(argv=None):
     hd3.add_argument("--signal", required=True)
     hd3.add_argument("--start", type=float, help="window start, s")
     hd3.add_argument("--stop", type=float, help="window end, s")
+    hd3.add_argument("--label", help="inserted in each figure's name, as hd3_LABEL_dbc")
+
+    two_tone = commands.add_parser("imd3", help="third-order products of two tones, and OIP3")
+    two_tone.add_argument("file", nargs="?", help="default $SIGNOFF_DIR/imd3.dat")
+    two_tone.add_argument("--f1", type=float, required=True, help="first tone, Hz")
+    two_tone.add_argument("--f2", type=float, required=True, help="second tone, Hz")
+    two_tone.add_argument("--signal", required=True, help="differential voltage across the load")
+    two_tone.add_argument("--load", type=float, required=True, help="differential load, ohm")
+    two_tone.add_argument("--start", type=float, help="window start, s")
+    two_tone.add_argument("--stop", type=float, help="window end, s")
+    two_tone.add_argument("--label", help="inserted in each figure's name, as imd3_LABEL_dbc")
 
     gain = commands.add_parser("gain", help="output over input at the fundamental")
     gain.add_argument("file", nargs="?", help="default $SIGNOFF_DIR/tone.dat")
@@ -176,7 +251,11 @@ def main(argv=None):
     try:
         if args.command == "hd3":
             path = args.file or wrdata.in_run_folder("hd3.dat")
-            figures = measure_hd3(path, args.f0, args.signal, args.start, args.stop)
+            figures = measure_hd3(path, args.f0, args.signal, args.start, args.stop, args.label)
+        elif args.command == "imd3":
+            path = args.file or wrdata.in_run_folder("imd3.dat")
+            figures = measure_two_tone(path, args.f1, args.f2, args.signal, args.load,
+                                       args.start, args.stop, args.label)
         else:
             path = args.file or wrdata.in_run_folder("tone.dat")
             figures = measure_gain(path, args.f0, args.input, args.output,
