@@ -26,6 +26,9 @@ xst2 t3 sel2 vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=15.95
 * LVT PMOS at L 1 for gds 0.17 mS at 1.42 mA, gm/ID 7.1 at typical. The width keeps Vsd
 * 156 mV above Vdsat at slow_hot, where the loads run hottest and lowest (op bench,
 * extracted).
+* The load gates carry the common-mode loop's slow pole, at pindra_cmfb's output. That path
+* crosses over at 6.0 MHz at slow_hot and 12 dB (13 MHz at typical), and a gain change
+* settles with it at slow_hot (gain_step bench).
 xm3 xp vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=64 ad=92.8 as=95.7 pd=665.2 ps=685.8
 xm4 xn vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=64 ad=92.8 as=95.7 pd=665.2 ps=685.8
 
