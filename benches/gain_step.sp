@@ -32,7 +32,7 @@ rs2 0 sel2 100
 rs3 s3 sel3 100
 
 xdut inp inn loadp loadn ibias clk t0 t1 t2 t3 t4 t5 cal cmp_en sel0 sel1 sel2 sel3 q rst_n pd bias_mask
-+ toff toff toff toff toff toff toff toff toff toff tcmp vdd 0 pindra_analog
++ toff toff toff toff toff toff toff toff toff toff tcmp sok vdd 0 pindra_analog
 
 * powered up, the detector's bias leg watched, the tuning replica idle
 rpd 0 pd 100
