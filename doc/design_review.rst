@@ -4,10 +4,13 @@ Design review
 The plan was reviewed before any circuit existed, by reading and hand calculation from the
 kit's model files. A second reading of the plan found two more cases (S1 and S2), the first
 circuit two more (C1 and C2), a reading of every bench against its row four more (D1 to D4),
-a reading of the plan beyond the specification five more (F1 to F5), and the bandpass
-section's first circuit one more (B1). Each row up to D4 holds for the plan or the benches as
+a reading of the plan beyond the specification five more (F1 to F5), the bandpass
+section's first circuit one more (B1), and runs that a user of the finished driver would make
+four more (H1 to H4). Each row up to D4 holds for the plan or the benches as
 they were first written and has been fixed in the design. F1 to F5 are fixed in the plan, and
-each is covered as its part is built. B1 was fixed in the section's network. The last column names
+each is covered as its part is built. B1 was fixed in the section's network. H1 was fixed in the
+detector, the comparator and the logic, H2 and H3 are covered by new figures, and H4 is
+explained but not removed. The last column names
 the bench or row of ``signoff/pindra.toml`` that exercises it.
 
 .. list-table::
@@ -219,3 +222,41 @@ the bench or row of ``signoff/pindra.toml`` that exercises it.
        nodes' feed comes from vdd.
      - ``bpf_cm_phase_margin_a0`` to ``_b63`` (common-mode Middlebrook at the follower
        outputs), and ``bpf_power``, whose common modes must settle
+   * - H1
+     - On a board ramp the searches started 256 clocks after the detector's reset, at 1.39 to
+       1.47 V. At ss and -40 C the trimmed offset read +7.0 to +8.7 mV once the supply was
+       final, with the code at 0, because the comparator's pfet_01v8 pair stopped deciding
+       below about 1.52 V and the driver's loads leave saturation below about 1.48 V.
+     - high
+     - The comparator's pair is pfet_01v8_lvt at L 0.5 and decides down to 1.35 V at ss and
+       -40 C. The detector has a supply-good level at 1.17 times its reset trip (1.40 to
+       1.57 V over the corners and 8 samples). The searches start only after it has held for
+       16 clocks, and a sag below it drops ready and runs both searches again.
+     - ``start_level`` from ``supply_good`` (8 samples, four corners); ``low_supply_offset``
+       from ``low_supply`` (8 samples, slow and slow_hot) with the planted fault
+       ``ctrl_reset_gating``; ``sag_offset`` and ``sag_reset`` from ``sag``; the logic bench
+       checks that no search starts on a supply-good pin that has not held
+   * - H2
+     - The specification judges HD3 at 0 dB only. At 12 dB the loop has a quarter of the
+       feedback, and two tones at 19 and 21 MHz read IMD3 -40.9 dBc at slow_hot.
+     - medium
+     - HD3 at 4, 8 and 12 dB held to the specification's -40 dBc, and the two-tone figures in
+       the datasheet.
+     - ``hd3_4``, ``hd3_8`` and ``hd3_12`` from ``hd3_gain``; stretch rows ``imd3_0``,
+       ``imd3_12``, ``oip3_0`` and ``oip3_12`` from ``imd3``
+   * - H3
+     - The output common mode is taken from the input's, so with 0.85 and 0.95 V of input
+       common mode it read 518 and 578 mV, outside the 525 to 575 mV row.
+     - medium
+     - The datasheet states the input common-mode range over which every row holds.
+     - ``make input-cm`` runs ``ac``, ``hd3`` and ``cal`` at 0.85, 0.9 and 0.95 V and writes
+       ``doc/input_cm.csv``
+   * - H4
+     - A gain change from 0 to 12 dB overshoots by 9% at slow_hot and creeps in with a time
+       constant near 21 ns.
+     - low
+     - The slow pole is the common-mode loop at the load gates: the 12 dB setting needs the
+       load gates a few mV lower, and the error amplifier crosses over at 6 MHz in that path.
+       Widening pindra_cmfb four times cut the settling from 53 to 22 ns but not the overshoot,
+       at some 150 uA for the three instances, so it was left as it is.
+     - stretch rows of ``gain_step`` at the four corners

@@ -8,12 +8,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 PORTS = {
-    "pindra_por": ["vbn", "bias_mask", "rst_n", "vdd", "vss"],
+    "pindra_por": ["vbn", "bias_mask", "rst_n", "supply_ok", "vdd", "vss"],
     "pindra_bias": ["inp", "inn", "ibias", "pd", "vbn", "vcmref", "vdd", "vss"],
     "pindra_pd": ["pd", "xp", "xn", "vcmfb", "vdd", "vss"],
 }
 
-DECKS = ["tests/blocks/por_tran.sp", "tests/blocks/bias_op.sp", "tests/blocks/pd_current.sp"]
+DECKS = ["tests/blocks/por_tran.sp", "tests/blocks/bias_op.sp", "tests/blocks/pd_current.sp", "benches/supply_good.sp"]
 
 
 def cards(text):
@@ -102,5 +102,5 @@ def test_parser_rejects_missing_and_garbled_input():
 
 
 def test_port_check_catches_a_swapped_order():
-    text = ".subckt pindra_por rst_n vbn bias_mask vdd vss\n.ends\n"
+    text = ".subckt pindra_por rst_n vbn bias_mask supply_ok vdd vss\n.ends\n"
     assert subcircuit_ports(text, "pindra_por") != PORTS["pindra_por"]
