@@ -42,9 +42,10 @@ plots: pydeps cosim extract
 	$(PYTHON) scripts/plots.py offset build/signoff/pindra
 	$(PYTHON) scripts/zout_plot.py build/signoff/pindra
 
-# the results table of doc/datasheet.rst, from the whole run that `make signoff` leaves
+# the results tables of doc/datasheet.rst and README.md, from the whole run that `make signoff` leaves
 datasheet:
 	$(PYTHON) scripts/datasheet_table.py build/signoff/pindra/spec/values.csv --config $(CONFIG) --out doc/datasheet.rst
+	$(PYTHON) scripts/datasheet_table.py build/signoff/pindra/spec/values.csv --config $(CONFIG) --format markdown --out README.md
 	$(PYTHON) scripts/op_table.py build/signoff/pindra/spec/op --out doc/datasheet.rst
 
 clean: clean-cosim clean-crossings

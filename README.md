@@ -54,6 +54,8 @@ the distance from the worst figure to the nearest limit. `doc/datasheet.rst` giv
 every corner. This table has not been redone since that run; the datasheet's Results table holds every row
 from the clean-clone run of caf67c7, the power-down, request and tuning rows included.
 
+<!-- results start -->
+
 | Figure | Worst | At | Limit | Margin | Source | Bench |
 |---|---|---|---|---|---|---|
 | Gain into the matched load at 20 MHz, 0 dB, after calibration, typical | -5.80 dB | typical | -6.5 to -5.5 dB | 0.30 dB | transistors, drawn blocks extracted | cal |
@@ -82,6 +84,8 @@ from the clean-clone run of caf67c7, the power-down, request and tuning rows inc
 | Setup slack, slow and fast Liberty corners, 5% derate | 4.47 ns | slow | at least 0 | 4.47 ns | routed logic, OpenROAD | sar_flow |
 | Hold slack, same | 0.117 ns | fast | at least 0 | 0.117 ns | routed logic, OpenROAD | sar_flow |
 | Routing violations after detailed routing | 0 | | 0 | | routed logic, OpenROAD | sar_flow |
+
+<!-- results end -->
 
 Each drawn block also meets its own rows alone (see Layout). The trimmed-offset rows use 8
 fixed-seed mismatch samples at the slow corner at -40 C and at 85 C, each a calibration run of
@@ -282,7 +286,7 @@ The project needs the sign-off command `signoff`, installed on this machine with
 | `make crossings` | runs the block benches and the bandpass section's benches at the crossings and rewrites `doc/crossings.rst` (outside CI, about 30 CPU minutes with the replica's search) |
 | `make gmid` | writes the gm/ID tables to `build/gmid/` |
 | `make plots` | runs `ac`, `loop`, `hd3` and `noise` at the four corners and redraws the plots in `doc/` from them and from the whole run of `make signoff` (needs matplotlib) |
-| `make datasheet` | rewrites the results table and the operating-point table of `doc/datasheet.rst` from the whole run of `make signoff` |
+| `make datasheet` | rewrites the results table and the operating-point table of `doc/datasheet.rst`, and the Results table of this README, from the whole run of `make signoff` |
 | `make trends` | runs `ac` at the typical process over temperature and supply and rewrites `doc/trends.csv` and `doc/trends.png` (outside CI, 6 runs) |
 | `make logic-verify` | runs the logic's testbench, its reset test and the OpenROAD flow outside signoff |
 
