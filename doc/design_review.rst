@@ -229,8 +229,8 @@ the bench or row of ``signoff/pindra.toml`` that exercises it.
        below about 1.52 V and the driver's loads leave saturation below about 1.48 V.
      - high
      - The comparator's pair is pfet_01v8_lvt at L 0.5 and decides down to 1.35 V at ss and
-       -40 C. The detector has a supply-good level at 1.17 times its reset trip (1.40 to
-       1.57 V over the corners and 8 samples). The searches start only after it has held for
+       -40 C. The detector has a supply-good level from an NMOS Vgs at a current copied from
+       the bias (1.43 to 1.57 V over the corners, the crossings and 8 samples). The searches start only after it has held for
        16 clocks, and a sag below it drops ready and runs both searches again.
      - ``start_level`` from ``supply_good`` (8 samples, four corners); ``low_supply_offset``
        from ``low_supply`` (8 samples, slow and slow_hot) with the planted fault

@@ -373,14 +373,18 @@ the supply held through the searches (4 samples, ss, -40 C), 1.40 V still left -
 1.43 V -1.6 to +2.0 mV and 1.50 V -1.6 to +0.5 mV, so the searches now also wait for a
 supply-good level of the detector, 1.53 to 1.57 V at that corner.
 
-Supply-good level spread by the detector's mirror
--------------------------------------------------
+Supply-good level spread by the detector's mirror and the resistor corner
+-------------------------------------------------------------------------
 
-The first supply-good comparator copied the reset comparator: a PMOS mirror at 1/2 um and the
-tap device at 0.5/20 um. Over 8 samples at ss and -40 C its level spread from 1.505 to 1.619 V,
-too close to 1.62 V above and to the 1.50 V that the calibration needs below. Stacking the NMOS
-devices in pairs did not narrow it, so the mirror dominated. A mirror at 4/8 um narrowed it to
-1.56 to 1.60 V but released reset at 1.2 V at that corner, because the start-up relies on the
-mirror's leakage. The mirror now runs at 1/8 um, in stronger inversion, which gives 1.53 to
-1.57 V with the reset level where it was (``supply_good``, 8 samples). The detector draws 0.35 uA
-more for the third branch: 1.86 uA at the fast corner against its 2 uA row (``pd_current``).
+The first supply-good comparator copied the reset comparator: tok against the reference vr
+through the same PMOS mirror at 1/2 um. Over 8 samples at ss and -40 C its level spread from
+1.505 to 1.619 V. Stacking the NMOS devices in pairs did not narrow it, so the mirror dominated.
+A mirror at 4/8 um narrowed it but released reset at 1.2 V at that corner, because the start-up
+relies on the mirror's leakage, and a mirror at 1/8 um gave 1.53 to 1.57 V. The crossings then
+showed the level at 1.61 to 1.66 V at ss, -40 C with low passives (``supply_good``, 8 samples),
+above the lowest supply: vr is the Vgs of a diode fed through 3.3 Mohm, so the resistor corner
+moves it by 5%. The supply-good comparator now compares tok with the Vgs of its own NMOS at
+0.15 uA copied from the 100 uA bias diode, which no resistor sets. Its level is 1.55 to 1.57 V
+at ss and -40 C with either passive corner and 1.43 to 1.44 V at ff and 85 C, and the detector
+draws 1.55 uA at the fast corner, less than before (``supply_good``, 8 samples at each of eight
+corners). The 1/8 um mirror stays, because it narrows the reset level as well.

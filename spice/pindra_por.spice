@@ -2,7 +2,7 @@
 
 .subckt pindra_por vbn bias_mask rst_n supply_ok vdd vss
 
-* divider, tap at 10/16.2 of the supply, 10/16 once tripped, tok at 8.88/16
+* divider, tap at 10/16.2 of the supply, 10/16 once tripped, tok at 8.5/16
 * Units of 450 kohm, 7.3 Mohm in all: 0.25 uA at 1.8 V. The 1.2% step makes the trip snap.
 * Most of the hysteresis seen on a ramp is the comparator's lag at some 0.2 uA.
 xrh vdd top vss sky130_fd_pr__res_high_po w=0.35 l=90 $ shorted once tripped for hysteresis
@@ -13,8 +13,8 @@ xrt3 t3 t4 vss sky130_fd_pr__res_high_po w=0.35 l=450
 xrt4 t4 t5 vss sky130_fd_pr__res_high_po w=0.35 l=450
 xrt5 t5 tap vss sky130_fd_pr__res_high_po w=0.35 l=450
 xrb0 tap b1 vss sky130_fd_pr__res_high_po w=0.35 l=450
-xrb1a b1 tok vss sky130_fd_pr__res_high_po w=0.35 l=54
-xrb1b tok b2 vss sky130_fd_pr__res_high_po w=0.35 l=396
+xrb1a b1 tok vss sky130_fd_pr__res_high_po w=0.35 l=225
+xrb1b tok b2 vss sky130_fd_pr__res_high_po w=0.35 l=225
 xrb2 b2 b3 vss sky130_fd_pr__res_high_po w=0.35 l=450
 xrb3 b3 b4 vss sky130_fd_pr__res_high_po w=0.35 l=450
 xrb4 b4 b5 vss sky130_fd_pr__res_high_po w=0.35 l=450
@@ -56,8 +56,8 @@ xcr vdd vr sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 * xma carries the reference device's current at vr, and xpo mirrors it into supb against
 * xmb at the tap, so supb falls once the tap passes vr. The tap side can then draw no more
 * than the mirror gives, whatever the supply. The mirror runs at W/L 1/8 so that its
-* mismatch moves the levels less: at W/L 1/2 the supply-good level spread 1.50 to 1.62 V
-* over 8 samples at ss and -40 C.
+* mismatch moves the reset level less: 1.33 to 1.36 V over 8 samples at ss and -40 C on a
+* 10 mV/us ramp, against 1.31 to 1.38 V at W/L 1/2 (supply_good bench).
 xma pa vr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb supb tap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpd pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -66,13 +66,20 @@ xsn sup supb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xsp sup supb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * supply good
-* tok against vr as tap is, so okb falls at 1.17 times the reset trip: 1.53 to 1.57 V at
-* ss and -40 C, 1.40 to 1.44 V at ff and 85 C over 8 samples on a 10 mV/us ramp (supply_good
-* bench). The calibration holds from about 1.50 V at ss and -40 C, where the driver's loads
-* leave saturation below it and the search's code drifts (held-supply runs, 4 samples), and
-* the level must stay under 1.62 V at every corner.
+* tok against the Vgs of xmc at a current from the bias line, so the level follows the NMOS
+* process and not the resistor corner, which moved a level made from vr by 5%. xbi copies
+* 0.15 uA from the 100 uA bias diode (W/L 1/667 of it). The level is 1.55 to 1.57 V at ss and
+* -40 C with either passive corner, 1.43 to 1.44 V at ff and 85 C, over 8 samples on a
+* 10 mV/us ramp (supply_good bench). The calibration holds from about 1.50 V at ss and -40 C,
+* where the driver's loads leave saturation below it (held-supply runs, 4 samples), and the
+* level must stay under 1.62 V. With vbn at 0 V in power-down or before the bias is there,
+* okb is pulled low and supply_ok reads high, so the level only counts once reset has seen
+* the bias.
+xbi0 ib vbn bis vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbi1 bis vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpi ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpq okb ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmc okb tok vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpok okb pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xokn supply_ok okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xokp supply_ok okb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
