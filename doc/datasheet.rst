@@ -71,11 +71,11 @@ Operating range
    * - Condition
      - Range
    * - Supply
-     - 1.62 to 1.98 V, ramps of up to 10 us from 0 V
+     - 1.62 to 1.98 V, any ramp from 0 V (searches wait for the supply-good level)
    * - Temperature
      - -40 to 85 C
    * - Input common mode
-     - 0.9 V, from 50 ohm a side
+     - 0.87 to 0.95 V (0.9 V nominal), from 50 ohm a side
    * - Load
      - 100 ohm differential and 1 pF a side, after the on-chip 50 ohm resistors
    * - Output swing at the load
@@ -88,12 +88,59 @@ Operating range
 Power-up and calibration
 ------------------------
 
-A power-on detector holds the logic in reset until the supply has passed 1.36 to 1.49 V on a
-10 us ramp (``por_tran`` at the four corners, schematic, run outside CI) and the bias current is present. It
-compares a 7.3 Mohm divider with a reference of its own, so it keeps watching the supply on
-0.8 to 1.5 uA (``pd_current``) whether or not the chip is powered down. The logic then waits
-256 clocks (5.12 us), which outlasts the rest of a 10 us supply ramp, so both searches run at
-the final supply.
+A power-on detector holds the logic in reset until the supply has passed its reset level and
+the bias current is present. It compares a 7.3 Mohm divider with a reference of its own, so it
+keeps watching the supply on 0.8 to 1.9 uA (``pd_current``) whether or not the chip is powered
+down. The logic then waits 256 clocks (5.12 us) for the bias and the loops to settle.
+
+The searches must not run until the supply can hold their result. At 1.62 V and below 1.5 V
+the driver's PMOS loads leave saturation at the slow corner (ss, -40 C), and a search held at
+1.40 V there left up to 9.7 mV of offset once the supply was final. So the detector has a second
+output, supply_ok, which rises when the supply passes a supply-good level, and the searches
+start only once supply_ok has been high for 16 clocks. The level compares a tap of the divider
+with the Vgs of an NMOS at a current copied from the bias, so it follows the NMOS process and
+neither the resistor corner nor the ramp. On a ramp of 10 mV/us (``supply_good``, 8 samples):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - typical
+     - slow
+     - slow_hot
+     - fast
+   * - Reset released (V)
+     - 1.27 to 1.29
+     - 1.33 to 1.36
+     - 1.27 to 1.30
+     - 1.23 to 1.24
+   * - Supply good, rising (V)
+     - 1.49 to 1.50
+     - 1.55 to 1.57
+     - 1.48 to 1.50
+     - 1.43 to 1.44
+   * - Supply good, falling (V)
+     - 1.47 to 1.48
+     - 1.53 to 1.55
+     - 1.46 to 1.47
+     - 1.41 to 1.42
+
+These figures are from schematic runs of the detector alone at the development commit that set
+its tap. At ss and -40 C with low passives the level reads 1.55 to 1.57 V as well, and every
+of the eleven corners and crossings of ``make crossings`` the level stays between 1.42 and
+1.57 V, under the lowest supply of 1.62 V.
+Any supply ramp is supported, from 200 ns to a board's 10 ms. On a fast ramp the count of 16
+clocks runs during the power-up wait and adds nothing, and on a slow one the searches start
+16 clocks after the supply passes the level. The ``low_supply`` bench shows the worst case: the
+supply stalls at 1.40 V through the wait, then rises at 25 mV/us, so the searches run within
+some 30 mV of the level, and the offset is read once the supply is final.
+
+A supply that stalls below the level keeps ready low, with the codes at 100000 and the
+comparators stopped, for as long as it stalls. A sag below the level and above the reset level
+drops ready within about a microsecond (the detector's lag at 0.2 uA), keeps the logic out of
+reset and the codes at the pins, and runs both searches again 16 clocks after the supply is
+back above the level. A sag below the reset level resets the logic, and the power-up runs again
+from the start. In power-down supply_ok reads high, so a sag while down is seen only by the reset.
 
 The offset search comes first. The logic selects the 0 dB tap whatever the gain pins say,
 shorts the summing nodes and enables the comparator. With the summing nodes shorted the
@@ -377,6 +424,116 @@ from ``make trends``, which runs ``ac`` over -40, 27 and 85 C at 1.8 V and over 
 1.98 V at 27 C (outside CI, recorded in ``doc/trends.csv``):
 
 .. image:: trends.png
+
+Distortion at every setting
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop suppresses the stage's distortion by its loop gain, and the 12 dB setting has a quarter
+of the 0 dB feedback, so distortion is worst there. HD3 of a 20 MHz tone at 300 mVppd at the
+load and 1.62 V is held to the specification's -40 dBc at every setting (``hd3`` at 0 dB,
+``hd3_gain`` at 4, 8 and 12 dB). Two tones at 19 and 21 MHz, 300 mVppd composite at the load and
+1.62 V, give the IMD3 and the output intercept below (``imd3``, a 1 us coherent record). IMD3 is
+the worse of the 17 and 23 MHz products against the weaker tone, and OIP3 is referred to one
+tone's power in the 100 ohm differential load. These figures are from development runs of the
+benches at the four corners at commit 9052c67, and the Results table holds those of the run it
+names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - slow_hot
+     - fast
+   * - HD3, 4 dB (dBc)
+     - -52.7
+     - -49.2
+     - -46.9
+     - -56.7
+   * - HD3, 8 dB (dBc)
+     - -48.7
+     - -44.9
+     - -44.4
+     - -51.8
+   * - HD3, 12 dB (dBc)
+     - -46.2
+     - -43.3
+     - -42.8
+     - -48.4
+   * - IMD3, 0 dB (dBc)
+     - -70.2
+     - -68.7
+     - -53.9
+     - -77.3
+   * - OIP3, 0 dB (dBm)
+     - 19.7
+     - 18.8
+     - 11.5
+     - 23.2
+   * - IMD3, 12 dB (dBc)
+     - -46.2
+     - -42.3
+     - -40.8
+     - -49.9
+   * - OIP3, 12 dB (dBm)
+     - 7.7
+     - 5.8
+     - 5.0
+     - 9.6
+
+Gain changes
+~~~~~~~~~~~~
+
+A gain change from 0 to 12 dB with a DC input (37.5 mV at the load at 0 dB) overshoots and
+then settles with the common-mode loop (``gain_step``, same runs). The 12 dB setting needs the
+load gates a few mV lower than 0 dB does, and the error amplifier in pindra_cmfb moves them with
+a crossover near 6 MHz at slow_hot, so the differential output creeps in with a time constant
+near 21 ns. Widening pindra_cmfb four times cut the settling at slow_hot from 53 to 22 ns but
+left the overshoot, which forms in the first 5 ns, so it was not done. The change back to 0 dB
+settles within 5 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - slow_hot
+     - fast
+   * - Overshoot, 0 to 12 dB
+     - 5.4%
+     - 15.2%
+     - 9.8%
+     - 3.2%
+   * - Settling to 1%, 0 to 12 dB
+     - 5.4 ns
+     - 40.1 ns
+     - 53.1 ns
+     - 4.5 ns
+   * - Overshoot, 12 to 0 dB
+     - 9.9%
+     - 11.8%
+     - 10.6%
+     - 8.5%
+   * - Settling to 1%, 12 to 0 dB
+     - 2.8 ns
+     - 4.6 ns
+     - 2.8 ns
+     - 2.0 ns
+
+Input common-mode range
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The output common-mode reference is 0.611 of the input common mode, so the output common mode
+follows the stage before Pindra at about 0.59 V/V of the source's common mode. ``make input-cm``
+runs ``ac``, ``hd3`` and ``cal`` at 0.85, 0.9 and 0.95 V of source common mode at the four
+corners, one nominal draw each, and writes ``doc/input_cm.csv`` (commit ad08f6e, before the
+supply-good level and the comparator's LVT pair). Every row holds from 0.870 to 0.949 V. Both
+ends are set by the output common-mode row (525 to 575 mV), at fast for the low end and at slow
+for the high end. Bandwidth, steps, HD3, gain and trimmed offset hold over the whole sweep. The
+0 dB bandwidth is lowest at slow and 0.85 V (377 MHz), and the gain into the load is lowest at
+slow_hot and 0.95 V (-6.93 dB against -7 dB).
 
 Operating point
 ~~~~~~~~~~~~~~~
