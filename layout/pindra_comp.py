@@ -263,6 +263,9 @@ for sign, port in ((-1, "inp"), (1, "inn")):
 YA = pmos_ring[1] - 0.3 - 1.0 - 0.5  # inner edge of the p-tap ring's top side
 nmos_strips = levels(YA, ["ck", "shield2", "o1", "o2", "shield1"], -1)
 NMOS_TOP = nmos_strips["shield1"][0] - 0.2 - BAR
+# 1 um fingers at l=0.3 sit where the kit's 0.55 to 1 um and 1 to 3 um bins meet, both with Pclm
+# +0.33, and pass ngspice's model check. The merged w=4 nf=4 device needs ngbehavior=hsa, without
+# which ngspice bins it by its total width and finds Pclm -0.047.
 cross_n = finger("xln1", 4)
 reset_o = finger("xro1", 1)
 reset_d = finger("xrd1", 2)
