@@ -128,7 +128,7 @@ for name, pattern, face in (("upper", "AB" * units, "top"), ("lower", "BA" * uni
     heads.append(dummy)
     columns.append("tail")
     width = len(gates) * (pair["l"] + 0.29) + 0.29
-    one = Row(-width / 2, ROW_Y[name], pair, gates, columns, heads, "p", False)
+    one = Row(-width / 2, ROW_Y[name], pair, gates, columns, heads, "p", True)
     one.bar_metal()
     one.tie_dummy_to_column()
     pair_rows[name] = one
@@ -182,14 +182,15 @@ xlp_rows = []
 for k, side in enumerate(UNITS):
     source, drain, gate = ("di1", "o1", "o2") if side == "A" else ("di2", "o2", "o1")
     columns = [source, drain] if k < 4 else [drain, source]
-    one = Row(xlp_left + k * (unit_width + 0.35), XLP_Y, cross_p, [gate], columns, ["top"], "p", False)
+    one = Row(xlp_left + k * (unit_width + 0.35), XLP_Y, cross_p, [gate], columns, ["top"], "p", True)
     one.bar_metal()
     xlp_rows.append(one)
 rect("psdm", xlp_left - 0.125, XLP_Y - 0.125, -xlp_left + 0.125, XLP_TOP + 0.125)
 mark("cross-coupled PMOS", (xlp_left, XLP_Y, -xlp_left, XLP_TOP + BAR))
 
 # n-well ring of the PMOS stages, with shielded tap strips between them
-pmos_ring = ring(xlp_left - 0.6, XLP_Y - 0.6, -xlp_left + 0.6, tail_row.y1 + BAR + 0.6, "n")
+PMOS_HALF = max(-xlp_left, upper.x1) + 0.6
+pmos_ring = ring(-PMOS_HALF, XLP_Y - 0.6, PMOS_HALF, tail_row.y1 + BAR + 0.6, "n")
 inside = (pmos_ring[0] + 0.5, pmos_ring[2] - 0.5)
 STRIP_B = (lower.y1 + upper.y0) / 2 - 0.25
 for y0 in (STRIP_A, STRIP_B, STRIP_C):
