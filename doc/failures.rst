@@ -367,11 +367,15 @@ its inputs at 0.55 V: alone (``comp_decision``, schematic, ss, -40 C) it decided
 loads leave saturation as the supply falls, because the gain nodes sit at 0.55 V plus a follower
 Vgs of 0.67 V. A DC sweep of the calibration state gave an open-loop step of 4.0 mV per code at
 1.62 V, 2.3 mV at 1.50 V and 0.9 mV at 1.44 V. The pair is now pfet_01v8_lvt at L 0.5 (20 um
-fingers), which decides at 1 mV in 6.0 ns at 1.35 V (ss, -40 C, schematic), with an offset sigma
-of 1.5 mV against 1.4 mV before (``comp_offset``, 20 copies, typical). With that comparator and
-the supply held through the searches (4 samples, ss, -40 C), 1.40 V still left -9.7 to +0.9 mV,
-1.43 V -1.6 to +2.0 mV and 1.50 V -1.6 to +0.5 mV, so the searches now also wait for a
-supply-good level of the detector, 1.53 to 1.57 V at that corner.
+fingers), which decides at 1 mV in 6.0 ns at 1.35 V (ss, -40 C, schematic). Extracted, the pair
+alone still made no decision at 1.40 V, because o1 and o2 stalled near vdd less a PMOS
+threshold with some 34 fF of wiring each, so the cross-coupled PMOS are LVT at L 0.35 as well.
+The drawn comparator then decides in 5.8 ns at 1.40 V at that corner, with an offset sigma of
+about 1.7 mV at typical against 1.4 mV before (``comp_offset``, 20 copies, 2 samples). With the
+pair alone and the supply held through the searches (4 samples, ss, -40 C, schematic
+comparator), 1.40 V still left -9.7 to +0.9 mV, 1.43 V -1.6 to +2.0 mV and 1.50 V -1.6 to
++0.5 mV, so the searches now also wait for a supply-good level of the detector, 1.55 to 1.57 V at
+that corner.
 
 Supply-good level spread by the detector's mirror and the resistor corner
 -------------------------------------------------------------------------

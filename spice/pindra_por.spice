@@ -55,13 +55,11 @@ xcr vdd vr sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 * tap against vr
 * xma carries the reference device's current at vr, and xpo mirrors it into supb against
 * xmb at the tap, so supb falls once the tap passes vr. The tap side can then draw no more
-* than the mirror gives, whatever the supply. The mirror runs at W/L 1/8 so that its
-* mismatch moves the reset level less: 1.33 to 1.36 V over 8 samples at ss and -40 C on a
-* 10 mV/us ramp, against 1.31 to 1.38 V at W/L 1/2 (supply_good bench).
+* than the mirror gives, whatever the supply.
 xma pa vr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb supb tap vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpd pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpo supb pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd pa pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo supb pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn sup supb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsp sup supb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -84,9 +82,9 @@ xokn supply_ok okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xokp supply_ok okb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias present
-* The pull-up is about a fifth of the reference current, which vbn overrides by far and
+* The pull-up is about a tenth of the reference current, which vbn overrides by far and
 * which leaves bias high with vbn at 0 V.
-xpb bias pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpb bias pa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmbn bias vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up states

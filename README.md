@@ -17,7 +17,7 @@ The loop holds one gain stage and one follower and nothing else that costs phase
   pindra_cmfb:  resistor average of outp, outn -> PMOS-input error amplifier -> PMOS load gates
   pindra_comp:  StrongARM on outp, outn -> q -> pindra_ctrl (SAR) -> trim[5:0], cal, cmp_en, sel[3:0]
   pindra_bias:  ibias -> vbn; vcmref = 0.611 of the input common mode (0.55 V from 0.9 V)
-  pindra_por:   supply and bias good -> rst_n of pindra_ctrl
+  pindra_por:   supply and bias good -> rst_n; supply-good level -> supply_ok of pindra_ctrl
 ```
 
 | Block | File | Contents |
@@ -213,11 +213,23 @@ n-well to substrate 565.08 um2 and 99.58 um.
 
 ## Power-up and modes
 
-The power-on detector holds the logic in reset until the supply passes 1.36 to 1.49 V on a
-10 us ramp (`por_tran` at the four corners, schematic, run outside CI) and the bias current is present. It compares a
-7.3 Mohm divider with a reference of its own, so it watches the supply on 0.8 to 1.5 uA, also
-in power-down. The logic then waits 256 clocks (5.12 us at 50 MHz), which outlasts a supply
-ramp of up to 10 us from 0 V, so both searches run at the final supply.
+The power-on detector holds the logic in reset until the supply passes its reset level (1.23 to
+1.36 V on a 10 mV/us ramp, `supply_good`, 8 samples, schematic) and the bias current is present.
+It compares a 7.3 Mohm divider with a reference of its own, so it watches the supply on 0.8 to
+1.9 uA, also in power-down. The logic then waits 256 clocks (5.12 us at 50 MHz) for the bias and
+the loops to settle.
+
+The searches also wait for the detector's supply-good level, because below about 1.5 V at ss and
+-40 C the driver's loads leave saturation and a search no longer holds at the final supply. The
+level compares a tap of the divider with the Vgs of an NMOS at 0.15 uA copied from the bias,
+so it follows the NMOS process and not the resistor corner: 1.55 to 1.57 V at slow, 1.43 to
+1.44 V at fast, and 1.42 to 1.57 V over every crossing (`supply_good`, 8 samples, schematic).
+A search starts once supply_ok has been high for 16 clocks, which on a fast ramp overlaps the
+power-up wait. So any ramp is supported, from 200 ns to a board's 10 ms. A supply that stalls
+below the level keeps ready low. A sag below it and above the reset level drops ready, keeps
+the codes at the pins and reruns both searches 16 clocks after the supply is back (`sag`). The
+comparator's input pair and cross-coupled PMOS are LVT, so it decides down to 1.40 V at every
+corner (its own rows, extracted).
 
 The offset search takes 28 clocks: the 0 dB tap is selected whatever the gain pins say, the
 summing nodes are shorted, and six SAR decisions are made four clocks apart. The tuning
@@ -274,11 +286,16 @@ detector's falling trip (1.07 to 1.20 V).
 
 ## Running it
 
+`make` and `make test` set themselves up on a fresh machine: when one of the Python packages in
+`requirements.txt` (numpy, pytest, gdstk, matplotlib, pinned) cannot be imported, they install
+them with `python3 -m pip install -r requirements.txt` before anything else. `.ci/run` installs
+from the same file.
+
 The project needs the sign-off command `signoff`, installed on this machine with ngspice 45, Verilator, Icarus Verilog, Magic, netgen, KLayout, OpenROAD with its flow under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. `signoff run` judges every row of the specification over its corners and prints a verdict as its last line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim, draws and extracts the drawn blocks, then runs calibration, AC and HD3 at the typical corner and prints their figures |
+| `make` | installs the Python packages if missing, builds the logic for d_cosim, draws and extracts the drawn blocks, then runs calibration, AC and HD3 at the typical corner and prints their figures |
 | `make test` | what CI runs: the build, the layout, the pytest tests, `signoff run` on each drawn block's configuration and then on `signoff/pindra.toml` |
 | `make layout` | writes `build/gds/<block>.gds` of every drawn block from its script in `layout/` |
 | `make layout-png` | redraws `doc/<block>_layout.png` for every drawn block from its GDS with KLayout's Python module |
@@ -287,6 +304,7 @@ The project needs the sign-off command `signoff`, installed on this machine with
 | `make gmid` | writes the gm/ID tables to `build/gmid/` |
 | `make plots` | runs `ac`, `loop`, `hd3` and `noise` at the four corners and redraws the plots in `doc/` from them and from the whole run of `make signoff` (needs matplotlib) |
 | `make datasheet` | rewrites the results table and the operating-point table of `doc/datasheet.rst`, and the Results table of this README, from the whole run of `make signoff` |
+| `make input-cm` | runs `ac`, `hd3` and `cal` at 0.85, 0.9 and 0.95 V of input common mode at the four corners and rewrites `doc/input_cm.csv` (outside CI, 36 runs) |
 | `make trends` | runs `ac` at the typical process over temperature and supply and rewrites `doc/trends.csv` and `doc/trends.png` (outside CI, 6 runs) |
 | `make logic-verify` | runs the logic's testbench, its reset test and the OpenROAD flow outside signoff |
 
