@@ -110,10 +110,10 @@ neither the resistor corner nor the ramp. On a ramp of 10 mV/us (``supply_good``
      - slow_hot
      - fast
    * - Reset released (V)
-     - 1.27 to 1.29
-     - 1.33 to 1.36
-     - 1.27 to 1.30
-     - 1.23 to 1.24
+     - 1.25 to 1.31
+     - 1.31 to 1.38
+     - 1.26 to 1.32
+     - 1.22 to 1.25
    * - Supply good, rising (V)
      - 1.49 to 1.50
      - 1.55 to 1.57
@@ -1441,7 +1441,8 @@ are not run) and matches its schematic in netgen, in its own configuration
      - code steps between 0.5 and 1.5 LSB over 8 samples (0.89 to 1.31 LSB)
    * - pindra_comp
      - 26.25 x 92.65
-     - decision at 1 mV within 8 ns with no wrong sign (6.1 ns at slow)
+     - decision at 1 mV within 8 ns with no wrong sign, at the corner's supply (3.2 ns at slow)
+       and at 1.40 V (5.8 ns at slow)
    * - pindra_rser
      - 22.22 x 86.25
      - differential resistance at 20 MHz within 85 to 122 ohm (88.7 to 117.6 ohm)

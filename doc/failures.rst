@@ -391,4 +391,6 @@ moves it by 5%. The supply-good comparator now compares tok with the Vgs of its 
 0.15 uA copied from the 100 uA bias diode, which no resistor sets. Its level is 1.55 to 1.57 V
 at ss and -40 C with either passive corner and 1.43 to 1.44 V at ff and 85 C, and the detector
 draws 1.55 uA at the fast corner, less than before (``supply_good``, 8 samples at each of eight
-corners). The 1/8 um mirror stays, because it narrows the reset level as well.
+corners). The reset comparator's mirror went back to 1/2 um, because at 1/8 um the reset came
+some 0.5 us later after a 200 ns ramp at the slow corners, and ready rose 8.65 us after the
+ramp, against the 8.75 us at which the ``cal`` bench's power window opens.

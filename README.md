@@ -26,9 +26,9 @@ The loop holds one gain stage and one follower and nothing else that costs phase
 | pindra_cmfb | `spice/pindra_cmfb.spice` | output common-mode sense and error amplifier on the load gates |
 | pindra_fbnet | `spice/pindra_fbnet.spice` | Rin, tapped Rf strings, tap switches, calibration short; drawn in `layout/pindra_fbnet.py` |
 | pindra_trim | `spice/pindra_trim.spice` | 6-bit current-steering trim DAC with a half-LSB cell; drawn in `layout/pindra_trim.py` |
-| pindra_comp | `spice/pindra_comp.spice` | PMOS-input StrongARM comparator with SR latch; drawn in `layout/pindra_comp.py` |
+| pindra_comp | `spice/pindra_comp.spice` | StrongARM comparator with an LVT PMOS input pair and SR latch; drawn in `layout/pindra_comp.py` |
 | pindra_bias | `spice/pindra_bias.spice` | bias mirror reference with its power-down switches, and output common-mode reference |
-| pindra_por | `spice/pindra_por.spice` | power-on detector on its own reference, under 2 uA, with the bias-good leg maskable by the logic |
+| pindra_por | `spice/pindra_por.spice` | power-on detector on its own reference, under 2 uA, with the bias-good leg maskable by the logic, and the supply-good level that the searches wait for |
 | pindra_pd | `spice/pindra_pd.spice` | power-down clamps on the gain nodes and the load gates |
 | pindra_tune | `spice/pindra_tune.spice` | replica of the bandpass section's R and C with its bank copy, swap switches and comparator, for the tuning against the clock |
 | pindra_ctrl | `rtl/pindra_ctrl.sv` | power-up wait, offset SAR, tuning SAR in two passes, power-down and request sequencing, gain decode; testbenches in `tb/`, flow settings in `flow/pindra_ctrl/` |
@@ -192,7 +192,7 @@ alone, and every system bench simulates its Magic extraction (capacitance only).
 | pindra_amp | 151.00 x 90.97 | common-centroid ABBA input pair with end dummies, four interdigitated load rows, followers each in a p-well over deep n-well | open-loop gain at 20 MHz, at least 24 dB |
 | pindra_fbnet | 176.97 x 137.77 | every Rin and Rf strip 13.56 um wide with one head shape, p and n strips interleaved in one row with a dummy at each end, tap switches mirrored about the short | extracted tap ratios within 0.5% of the schematic's |
 | pindra_trim | 53.29 x 79.11 | 8 by 8 common-centroid unit array, each bit point-symmetric about the centre, a ring of 36 dummy units, switch pairs mirrored between xp and xn | largest code step at most 1.5 LSB and smallest at least 0.5 LSB, 8 samples a corner |
-| pindra_comp | 26.25 x 92.65 | input pair and both cross-coupled pairs common-centroid, halves mirrored about the vertical axis, one symmetric clock line | decision at 1 mV within 8 ns, no wrong decision |
+| pindra_comp | 26.25 x 92.65 | LVT input pair and cross-coupled PMOS, input pair and both cross-coupled pairs common-centroid, halves mirrored about the vertical axis, one symmetric clock line | decision at 1 mV within 8 ns, no wrong decision, at the corner's supply and at 1.40 V |
 | pindra_rser | 22.22 x 86.25 | the two 50 ohm resistors side by side, 40 um wide, with wide metal to the pins | differential resistance at 20 MHz, 85 to 122 ohm |
 
 Each configuration reports zero DRC errors in KLayout and in Magic (antenna rules are not run)
@@ -213,8 +213,8 @@ n-well to substrate 565.08 um2 and 99.58 um.
 
 ## Power-up and modes
 
-The power-on detector holds the logic in reset until the supply passes its reset level (1.23 to
-1.36 V on a 10 mV/us ramp, `supply_good`, 8 samples, schematic) and the bias current is present.
+The power-on detector holds the logic in reset until the supply passes its reset level (1.22 to
+1.38 V on a 10 mV/us ramp, `supply_good`, 8 samples, schematic) and the bias current is present.
 It compares a 7.3 Mohm divider with a reference of its own, so it watches the supply on 0.8 to
 1.9 uA, also in power-down. The logic then waits 256 clocks (5.12 us at 50 MHz) for the bias and
 the loops to settle.
