@@ -85,11 +85,14 @@ def test_decks_match_the_ports(deck):
 
 
 def test_por_has_no_vbn_reference_in_the_comparator():
-    # The supply comparison must hold with vbn at 0 V, so vbn may only reach the bias-good leg.
+    # The reset comparison must hold with vbn at 0 V, so vbn may only reach the bias-good leg
+    # and the supply-good level's current copy, whose stack drains into ib.
     text = (ROOT / "spice" / "pindra_por.spice").read_text()
-    gates = [line.split()[2] for line in mos_cards(text) if line.split()[2] == "vbn"]
-    drains = [line.split()[1] for line in mos_cards(text) if line.split()[2] == "vbn"]
-    assert gates == ["vbn"] and drains == ["bias"]
+    drains = sorted(line.split()[1] for line in mos_cards(text) if line.split()[2] == "vbn")
+    assert drains == ["bias", "bis", "ib"]
+    reset_side = [line for line in mos_cards(text) if line.split()[0] in ("xma", "xmb", "xpd", "xpo")]
+    assert len(reset_side) == 4
+    assert not any(node in ("vbn", "ib", "bis") for line in reset_side for node in line.split()[1:5])
 
 
 def test_parser_rejects_missing_and_garbled_input():
