@@ -23,7 +23,9 @@ rcal 0 cal 100
 ren 0 cmp_en 100
 rclk hi clk 100
 
-* gain lines as the logic drives them: 0 dB, 12 dB from 100 ns, 0 dB again from 400 ns
+* sel lines switched by ideal 100 ps edges through 100 ohm, both at once: 0 dB, 12 dB from 100 ns,
+* 0 dB again from 400 ns. In the chip each line has a buffer of the logic, which raises the
+* heavily loaded sel0 more slowly than sel3 falls, so the change back to 0 dB is worse there.
 vsel0 s0 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 400n 0 400.1n {vdd})
 vsel3 s3 0 pwl(0 0 100n 0 100.1n {vdd} 400n {vdd} 400.1n 0)
 rs0 s0 sel0 100

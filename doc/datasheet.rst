@@ -414,8 +414,9 @@ so the loop gain rises by about 1 dB and the margin falls by about 3 deg.
      - 60.9 at 365
 
 Supply dip (``dip``): after calibration the supply falls to 1.0 V in 200 ns, stays there 2 us
-and returns in 200 ns. The power-on detector resets the logic, the search runs again and ready
-rises 5.64 us (typical), 5.68 us (slow and slow_hot) and 5.60 us (fast) after the supply is back.
+and returns in 200 ns. The power-on detector resets the logic, and the whole power-up sequence
+runs again (the 256-clock wait, the offset search and both tuning passes), so ready rises as long
+after the supply is back as it does after a power-up.
 The trimmed offset after the dip is the offset before it within 0.02 uV at every corner, with
 the same code. These runs hold no mismatch sample.
 
@@ -490,8 +491,7 @@ then settles with the common-mode loop (``gain_step``, same runs). The 12 dB set
 load gates a few mV lower than 0 dB does, and the error amplifier in pindra_cmfb moves them with
 a crossover near 6 MHz at slow_hot, so the differential output creeps in with a time constant
 near 21 ns. Widening pindra_cmfb four times cut the settling at slow_hot from 53 to 22 ns but
-left the overshoot, which forms in the first 5 ns, so it was not done. The change back to 0 dB
-settles within 5 ns.
+left the overshoot, which forms in the first 5 ns, so it was not done.
 
 .. list-table::
    :header-rows: 1
@@ -511,16 +511,11 @@ settles within 5 ns.
      - 40.1 ns
      - 53.1 ns
      - 4.5 ns
-   * - Overshoot, 12 to 0 dB
-     - 9.9%
-     - 11.8%
-     - 10.6%
-     - 8.5%
-   * - Settling to 1%, 12 to 0 dB
-     - 2.8 ns
-     - 4.6 ns
-     - 2.8 ns
-     - 2.0 ns
+
+These figures are from the analog assembly with its sel lines switched by ideal edges. In the
+chip the logic's buffer raises the heavily loaded sel0 line more slowly than sel3 falls, so on a
+change to 0 dB the loop is open for about a nanosecond, and that change overshoots and settles
+well beyond the figures that the same bench gives with ideal edges.
 
 Input common-mode range
 ~~~~~~~~~~~~~~~~~~~~~~~

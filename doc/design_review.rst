@@ -260,3 +260,9 @@ the bench or row of ``signoff/pindra.toml`` that exercises it.
        Widening pindra_cmfb four times cut the settling from 53 to 22 ns but not the overshoot,
        at some 150 uA for the three instances, so it was left as it is.
      - stretch rows of ``gain_step`` at the four corners
+   * - H5
+     - The datasheet's dip recovery time predated the tuning passes, and its 12 to 0 dB
+       gain-change figures assumed ideal sel edges.
+     - low
+     - Both withdrawn; the datasheet states what holds.
+     - the datasheet's supply-dip and gain-change paragraphs
