@@ -416,7 +416,9 @@ so the loop gain rises by about 1 dB and the margin falls by about 3 deg.
 Supply dip (``dip``): after calibration the supply falls to 1.0 V in 200 ns, stays there 2 us
 and returns in 200 ns. The power-on detector resets the logic, and the whole power-up sequence
 runs again (the 256-clock wait, the offset search and both tuning passes), so ready rises as long
-after the supply is back as it does after a power-up.
+after the supply is back as it does after a power-up. In the clean-clone CI run of commit
+0008e87 (transistors and logic, drawn blocks extracted) ready rose 7.28 us (typical), 7.40 us
+(slow), 7.42 us (slow_hot) and 7.22 us (fast) after the supply was back.
 The trimmed offset after the dip is the offset before it within 0.02 uV at every corner, with
 the same code. These runs hold no mismatch sample.
 
